@@ -27,6 +27,7 @@ def scan(work, header_text, netlist, trim_levels, celsius, vdd):
     os.makedirs(folder, exist_ok=True)
     header = decks.write(os.path.join(folder, "header.spice"), decks.header_at(header_text, celsius))
     deck = decks.write(os.path.join(folder, "scan.sp"), decks.scan_deck(header, netlist, trim_levels))
+    decks.copy_cosim(folder)
     run_batch(deck, os.path.join(folder, "scan.log"))
     time, enable, done, *bits = read_columns(os.path.join(folder, "scan.txt"))
     done_at = codes.first_rise(time, done, 0.5 * vdd, after=decks.EN_RISE)

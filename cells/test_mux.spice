@@ -12,5 +12,4 @@ XMP1 IN1 SB1 OUT VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 XMN2 IN2 S2 OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, so the 350 kohm tap sees little charge
 XMP2 IN2 SB2 OUT VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, so the 350 kohm tap sees little charge
 
-C1 OUT VSS 20f $ wire load
 .ends test_mux

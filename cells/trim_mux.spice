@@ -39,9 +39,6 @@ XC3 B3 C1 S2 SB2 VDD VSS trim_mux_tgate
 * LEVEL 3
 XD0 C0 VIN SB3 S3 VDD VSS trim_mux_tgate
 XD1 C1 VIN S3 SB3 VDD VSS trim_mux_tgate
-
-* WIRE LOADS
-CWVIN VIN VSS 10f
 .ends trim_mux
 
 * Gate on when N is high and P low; the taps sit near 1.2 V, where the pfet carries

@@ -1,6 +1,7 @@
 """Decks around the analog core, with every select held by a kit inverter pair."""
 import os
 import re
+import shutil
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 STD_CELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -76,6 +77,7 @@ def write(path, text):
 
 
 SEQ_NETLIST = os.path.join(ROOT, "build", "seq", "seq_cosim.spice")
+SEQ_VVP = os.path.join(ROOT, "build", "seq", "seq_cosim.vvp")
 CLOCK_PERIOD = 1e-6
 EN_RISE = 3.6e-6
 START_RISE = 5.6e-6
@@ -91,6 +93,13 @@ def header_at(header_text, celsius):
     if count != 1:
         raise ValueError("header has no single .temp line")
     return text
+
+
+def copy_cosim(folder, vvp=SEQ_VVP):
+    """Put the Icarus file beside the scan deck, where the co-simulation view names it."""
+    if not os.path.exists(vvp):
+        raise FileNotFoundError(f"{vvp} is missing; run make seq-cosim")
+    shutil.copyfile(vvp, os.path.join(folder, os.path.basename(vvp)))
 
 
 def scan_deck(header, netlist, trim_levels, stop=None, seq_netlist=SEQ_NETLIST):

@@ -5,6 +5,7 @@ import re
 import subprocess
 
 LIBRARY_PATHS = ("/usr/local/lib/libngspice.so.0", "libngspice.so.0", "libngspice.so")
+STARTUP_FOLDER = "SPICE_USERINIT_DIR"
 
 
 class SimulationError(RuntimeError):
@@ -21,6 +22,21 @@ _PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_
 _STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
                          ctypes.c_void_p)
+
+
+def startup_lines(environ=os.environ):
+    """The start-up file that every batch run reads; the shared library skips it, so a session runs it."""
+    folder = environ.get(STARTUP_FOLDER)
+    if not folder:
+        raise SimulationError(f"{STARTUP_FOLDER} is not set, so the kit's simulator mode is unknown")
+    path = os.path.join(folder, ".spiceinit")
+    if not os.path.isfile(path):
+        raise SimulationError(f"no start-up file {path}")
+    lines = [line.strip() for line in open(path)]
+    lines = [line for line in lines if line and not line.startswith(("*", "#"))]
+    if not any(line.startswith("set ngbehavior") for line in lines):
+        raise SimulationError(f"{path} sets no ngbehavior")
+    return lines
 
 
 def _load_library():
@@ -47,6 +63,8 @@ class Session:
         self._exit = _EXIT(self._on_exit)
         self.lib.ngSpice_Init(self._print, self._status, self._exit, None, None, None, None)
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        for line in startup_lines():
+            self.command(line)
         self.command("set num_threads=1")
 
     def _on_print(self, text, ident, user):
@@ -106,14 +124,19 @@ def figures(text):
     return found
 
 
+# ngspice only warns on a co-simulator it could not load, and then runs on without it
+LOAD_ERROR = re.compile(r"^\s*(Error|error|ERROR)\b|simulation\(s\) aborted|Simulation interrupted|"
+                        r"Unable to open|mismatched XSPICE|co-simulator|could not find|no such file",
+                        re.IGNORECASE)
+
+
 def run_batch(deck_path, log_path, timeout=1800):
     """Run one deck in batch mode; a nonzero exit or an error line is a failure."""
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
                                 cwd=os.path.dirname(os.path.abspath(deck_path)), timeout=timeout)
     text = open(log_path).read()
-    bad = [line for line in text.splitlines()
-           if re.search(r"^(Error|error)|simulation\(s\) aborted|Simulation interrupted", line)]
+    bad = [line for line in text.splitlines() if LOAD_ERROR.search(line)]
     if result.returncode != 0 or bad:
         raise SimulationError(f"{deck_path}: exit {result.returncode} " + " | ".join(bad[:3]))
     return text

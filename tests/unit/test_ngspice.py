@@ -14,7 +14,9 @@ R2 mid 0 1k
 """
 
 
-def test_session_divider_and_bad_command(tmp_path):
+def test_session_divider_and_bad_command(tmp_path, monkeypatch):
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    monkeypatch.setenv(ngspice.STARTUP_FOLDER, str(tmp_path))
     deck = tmp_path / "divider.sp"
     deck.write_text(DIVIDER)
     session = ngspice.Session(str(tmp_path / "log.txt"))
