@@ -10,7 +10,7 @@ SC_HD_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.
 SEQ_BUILD := $(BUILD)/seq
 RTL_BUILD := $(BUILD)/rtl
 
-.PHONY: all seq seq-cosim rtl-smoke unit test scan check clean
+.PHONY: all seq seq-cosim layout rtl-smoke unit test scan check clean
 
 all: seq seq-cosim
 
@@ -37,6 +37,18 @@ $(SEQ_BUILD)/seq_cosim.vvp: benches/cosim/seq_cosim.v rtl/seq.sv
 $(SEQ_BUILD)/seq_cosim.spice: $(SEQ_BUILD)/seq_cosim.vvp scripts/seq_cosim_spice.py
 	python3 scripts/seq_cosim_spice.py $< $@
 
+# DRAWN CORE
+# klayout.db scripts; the GDS stays under build/, the small PNG beside its script is committed
+DRAWN := sensor trim_mux test_mux
+GDS   := $(DRAWN:%=$(BUILD)/gds/%.gds)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: $(GDS)
+
+$(BUILD)/gds/%.gds: layout/%.py
+	mkdir -p $(BUILD)/gds
+	$(KLAYOUT_PYTHON) $< $@ layout/$*.png
+
 # RTL SMOKE TEST
 rtl-smoke: $(RTL_BUILD)/seq_smoke.vvp
 	vvp -N $<
@@ -54,9 +66,13 @@ test: unit rtl-smoke
 scan: all
 	signoff sim signoff/tcsr.toml whole --corner typical
 
-# the pending list is printed whatever the verdict
-check: all test
-	status=0; signoff run signoff/tcsr.toml || status=$$?; \
+# every configuration in signoff/ is signed off; the pending list is printed whatever the verdict
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: all layout test
+	status=0; for config in $(CONFIGS); do \
+		signoff run $$config || status=$$?; \
+	done; \
 	echo "PENDING (signoff/pending)"; cat signoff/pending; exit $$status
 
 clean:

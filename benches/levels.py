@@ -4,15 +4,25 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from tcsrlib import corner, decks, trim, trimsearch  # noqa: E402
+from tcsrlib import corner, decks, netlist, trim, trimsearch  # noqa: E402
 from tcsrlib.ngspice import Session  # noqa: E402
 
 TEMPERATURES = (0.0, 10.0, 60.0, 110.0)
 LEVEL_CODES = (trim.CODES[0], 0, trim.CODES[-1])
-M1 = "@m.xcore.xsen.xm1.msky130_fd_pr__nfet_01v8"
-M2 = "@m.xcore.xsen.xm2.msky130_fd_pr__nfet_01v8"
+NFET = "sky130_fd_pr__nfet_01v8"
 NODES = ["v(xcore.vin)", "v(xcore.xsen.vnode)", "v(xcore.xsen.vs2)", "v(xcore.xsen.vd2)", "v(xcore.vtemp)",
-         "v(xcore.vlt)", f"{M1}[vth]", f"{M2}[vdsat]"] + [f"v(xcore.r{i})" for i in range(5)]
+         "v(xcore.vlt)"] + [f"v(xcore.r{i})" for i in range(5)]
+
+
+def sensor_devices(path):
+    """M1 and the M2 fingers of the sensor, schematic or extracted, as ngspice device vectors."""
+    text = open(path).read()
+    first = netlist.by_terminals(text, "sensor", NFET, "VNODE", "VIN", "VSS")
+    fingers = netlist.by_terminals(text, "sensor", NFET, "VD2", "VNODE", "VS2", either_way=True)
+    if len(first) != 1:
+        raise RuntimeError(f"expected one M1 in the sensor, found {first}")
+    vector = "@m.xcore.xsen.{}.m" + NFET
+    return vector.format(first[0].lower()), [vector.format(name.lower()) for name in fingers]
 
 
 def buffer_deck(header, netlist, work):
@@ -84,6 +94,8 @@ def main():
     work = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
     session = Session(os.path.join(work, "ngspice.log"))
+    m1, m2_fingers = sensor_devices(env["SIGNOFF_NETLIST"])
+    nodes = NODES + [f"{m1}[vth]"] + [f"{finger}[vdsat]" for finger in m2_fingers]
 
     # SENSOR STACK AND NODES
     session.load(decks.write(os.path.join(work, "core.sp"),
@@ -97,10 +109,10 @@ def main():
         core.select_code(code)
         for celsius in TEMPERATURES:
             core.temperature(celsius)
-            v = session.op(NODES)
-            triode.append(v["v(xcore.vin)"] - v[f"{M1}[vth]"] - v["v(xcore.xsen.vnode)"])
+            v = session.op(nodes)
+            triode.append(v["v(xcore.vin)"] - v[f"{m1}[vth]"] - v["v(xcore.xsen.vnode)"])
             vds2 = v["v(xcore.xsen.vd2)"] - v["v(xcore.xsen.vs2)"]
-            saturation.append(vds2 - v[f"{M2}[vdsat]"])
+            saturation += [vds2 - v[f"{finger}[vdsat]"] for finger in m2_fingers]
             seen += [v["v(xcore.vtemp)"], v["v(xcore.vlt)"]] + [v[f"v(xcore.r{i})"] for i in range(5)]
             if code == trim.CODES[-1] and celsius == 10.0:
                 ladder_top = v["v(xcore.vlt)"] - v["v(xcore.vtemp)"]

@@ -23,6 +23,7 @@ def main():
     print(f"trim_code = {code}")
     print(f"trim_target_v = {reading['target']:.6f}")
     print(f"trim_at_extreme = {int(code in (trim.CODES[0], trim.CODES[-1]))}")
+    print(f"trim_margin_codes = {trim.margin(code)}")
 
     # TRIPS AFTER TRIM
     errors = {}

@@ -31,6 +31,10 @@ def chain(name, start, end, count, length):
             for i in range(count)]
 
 
+def dummies(name, count, line):
+    return [f"X{name}{i + 1} {line}" for i in range(count)]
+
+
 def fingers(name, drain, gate, source, bulk, model, count, width, length):
     return [f"X{name}_{i + 1} {drain} {gate} {source} {bulk} sky130_fd_pr__{model} w={width:g} l={length:g} "
             f"nf=1 {junctions(width)}" for i in range(count)]
@@ -44,15 +48,20 @@ def netlist():
              f"* RA in {RA_SEGMENTS} long segments against M1 sets VNODE near 0.6 V; at 12 um M1 keeps the",
              "* slope peak of every corner inside the trim window"]
     lines += chain("RA", "VLT", "VNODE", RA_SEGMENTS, LONG_SEGMENT)
+    lines += ["* a dummy of the segment size at each end of the RA and RREF array, both ends on VSS"]
+    lines += dummies("RLDUM", 2, f"VSS VSS VSS {RESISTOR} w={WIDTH:g} l={LONG_SEGMENT:g}")
     lines += ["XM1 VNODE VIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 nf=1 " + junctions(0.42), "",
               "* SECOND STAGE",
-              "* wide M2 in weak inversion, in fingers between dummies"]
+              "* wide M2 in weak inversion, in fingers between dummies shorted to VSS"]
     lines += fingers("M2", "VD2", "VNODE", "VS2", "VSS", "nfet_01v8", M2_FINGERS, M2_WIDTH, 0.5)
+    lines += fingers("M2D", "VSS", "VSS", "VSS", "VSS", "nfet_01v8", 2, M2_WIDTH, 0.5)
     lines += [f"* RS, RD1 and RD2 from one {UNIT:g} um unit, interleaved: RD/RS = 1.197 sets the slope,",
               "* RD2/(RD1 + RD2) = 0.441 the level"]
     lines += chain("RS", "VS2", "VSS", RS_UNITS, UNIT)
     lines += chain("RD1", "VLT", "VD2", RD1_UNITS, UNIT)
     lines += chain("RD2", "VD2", "VSS", RD2_UNITS, UNIT)
+    lines += ["* a dummy of the unit size at each end of the array, both ends on VSS"]
+    lines += dummies("RUDUM", 2, f"VSS VSS VSS {RESISTOR} w={WIDTH:g} l={UNIT:g}")
     lines += ["", "* FOLLOWER BIAS",
               "* about 1.3 uA referenced to VLT through RREF, in the RA array; long mirror devices so the",
               "* output current holds over VDD"]

@@ -35,7 +35,8 @@ LONG = 159.0
 UNIT = 14.24
 # RA and RREF, bottom to top, between the dummies
 LONG_ORDER = [f"RA{10 - k}" for k in range(10)] + [f"RREF{k + 1}" for k in range(11)]
-# RD1, RD2 and RS units, left to right; mirrored about the centre unit
+# RD1 (1), RD2 (2) and RS (S) units, left to right; mirrored about the centre unit but for its
+# two neighbours, which take the odd RD2 and RS units
 UNIT_ORDER = "1 2 S 1 2 1 2 1 S 1 2 1 2 1 2 S 1 2 1 2 1 S 1 2 1 S 2 1 2 1 2 1 S 1 2 1 2 1 S 2 1".split()
 
 # TRANSISTORS
@@ -48,7 +49,7 @@ RAIL = (0.0, 0.6)
 BOTTOM_TRACKS = {"VLT": 1.3, "1": 1.95, "2": 2.6, "S": 3.25}
 UNIT_BOTTOM = 4.1
 TOP_TRACKS = {"1": 23.2, "2": 23.85, "S": 24.5, "VD2": 25.15, "VS2": 25.8, "VNODE": 26.45}
-VTEMP_TRACK = TOP_TRACKS["VS2"]
+VTEMP_TRACK = TOP_TRACKS["VS2"]   # right of M2
 UNIT_X0 = 2.5               # centre of the left dummy unit
 LONG_X0 = 1.5               # left end of the long segments' poly
 LONG_Y0 = 27.8              # centre of the lower dummy segment
@@ -59,6 +60,8 @@ NREF_X = 164.2
 NREF_LINE = 3.9
 PREF_LINE = 4.6
 VDD_LINE = 8.7
+SWITCH_X = 141.0            # MNEN and MPEN
+MIRROR_X = 144.0
 
 
 def snap(value):
@@ -180,14 +183,16 @@ def poly_contact(d, x, y):
     d.square(NPC, x, y, 0.185)
     d.box(LI, x - CUT / 2, y - 0.165, x + CUT / 2, y + 0.165)
     d.square(MCON, x, y, CUT / 2)
-    d.box(MET1, x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+    pad = (x - 0.115, y - 0.2, x + 0.115, y + 0.2)
+    d.box(MET1, *pad)
+    return pad
 
 
-def gate_bar(d, gates, length, y1, y2):
-    """Poly bar joining gates beyond one end of the diffusion."""
-    d.box(POLY, gates[0] - length / 2, y1, gates[-1] + length / 2, y2)
+def gate_bar(d, gates, length, edge, near, far):
+    """Poly bar from near to far, joining the gates that end at the diffusion edge."""
+    d.box(POLY, gates[0] - length / 2, near, gates[-1] + length / 2, far)
     for x in gates:
-        d.box(POLY, x - length / 2, min(y1, y2), x + length / 2, max(y1, y2))
+        d.box(POLY, x - length / 2, edge, x + length / 2, near)
 
 
 def drop(d, x, y_from):
@@ -208,6 +213,15 @@ def tap_strip(d, implant, x1, y1, x2, y2):
             d.square(LICON, (x1 + x2) / 2, y, CUT / 2)
 
 
+def switch(d, y, nets, gate_name):
+    """Minimum device with its gate contact jogged over the left column, which is strapped the other way."""
+    columns, gates, _ = finger_row(d, SWITCH_X, y, 0.42, 0.15, nets)
+    d.box(POLY, gates[0] - 0.075, y + 0.42, gates[0] + 0.075, y + 1.0)
+    d.box(POLY, SWITCH_X, y + 0.6, gates[0] + 0.075, y + 1.05)
+    d.pin(MET1, gate_name, *poly_contact(d, SWITCH_X + 0.2, y + 0.825))
+    return columns
+
+
 def build():
     d = Drawing("sensor")
     long_span = 2 * HEAD + LONG
@@ -222,49 +236,44 @@ def build():
 
     # LONG SEGMENTS: RA AND RREF
     names = ["DUMMY"] + LONG_ORDER + ["DUMMY"]
-    left_pads, right_pads = [], []
-    for position, name in enumerate(names):
-        y = LONG_Y0 + position * RES_PITCH
-        pads = resistor(d, LONG_X0 + HEAD, y, LONG, False)
-        left_pads.append(pads[0])
-        right_pads.append(pads[1])
-    top_y = LONG_Y0 + (len(names) - 1) * RES_PITCH
-    resistor_implants(d, LONG_X0, LONG_Y0 - 0.5, right, top_y + 0.5)
+    row = {name: index for index, name in enumerate(names)}
+    row_y = [LONG_Y0 + index * RES_PITCH for index in range(len(names))]
+    pads = [resistor(d, LONG_X0 + HEAD, y, LONG, False) for y in row_y]
+    left_pads = [pad[0] for pad in pads]
+    right_pads = [pad[1] for pad in pads]
+    resistor_implants(d, LONG_X0, row_y[0] - 0.5, right, row_y[-1] + 0.5)
 
-    # chains: each segment is left by the other head, and the next one is joined there
-    def join(pads, lower, upper):
-        d.box(MET1, pads[lower][0], pads[lower][1], pads[upper][2], pads[upper][3])
-        d.box(LI, pads[lower][0] - 0.025, pads[lower][1], pads[upper][2] + 0.03, pads[upper][3])
+    def join(side, first, second):
+        lower, upper = side[min(first, second)], side[max(first, second)]
+        d.box(MET1, lower[0], lower[1], upper[2], upper[3])
+        d.box(LI, lower[0] - 0.025, lower[1], upper[2] + 0.03, upper[3])
 
-    for first, count in ((10, 10), (11, 11)):
-        step = -1 if first == 10 else 1
-        side = "left"
-        for index in range(count - 1):
-            side = "right" if side == "left" else "left"
-            lower, upper = sorted((first + index * step, first + (index + 1) * step))
-            join(left_pads if side == "left" else right_pads, lower, upper)
-    join(left_pads, 10, 11)
+    # both chains start on the left at VLT; each segment is left by its other head
+    for name, count in (("RA", 10), ("RREF", 11)):
+        chain = [row[f"{name}{index + 1}"] for index in range(count)]
+        side = left_pads
+        for this, following in zip(chain, chain[1:]):
+            side = right_pads if side is left_pads else left_pads
+            join(side, this, following)
+    join(left_pads, row["RA1"], row["RREF1"])
 
-    # dummies: both heads on VSS, the lower one down to the RD array's dummy, the upper one beside it
-    for position in (0, len(names) - 1):
-        pad = left_pads[position]
-        d.box(MET1, pad[0], pad[1], right_pads[position][2], pad[3])
-    via(d, DUMMY_VSS_X, top_y)
-    via(d, DUMMY_VSS_X, LONG_Y0)
-    wire(d, MET2, DUMMY_VSS_X, LONG_Y0, DUMMY_VSS_X, top_y)
+    # dummies: a met1 strip over each; the upper one comes down the right side to the lower one,
+    # which goes on down to the dummy unit
+    for index in (0, len(names) - 1):
+        d.box(MET1, left_pads[index][0], left_pads[index][1], right_pads[index][2], left_pads[index][3])
+        via(d, DUMMY_VSS_X, row_y[index])
+    wire(d, MET2, DUMMY_VSS_X, row_y[0], DUMMY_VSS_X, row_y[-1])
 
     # VLT down the left side; VNODE and NREF off the chain ends
-    vlt_y = LONG_Y0 + 10.5 * RES_PITCH
+    vlt_y = (row_y[row["RA1"]] + row_y[row["RREF1"]]) / 2
     wire(d, MET1, VLT_X - 0.15, vlt_y, LONG_X0 + 0.1, vlt_y)
     via(d, VLT_X, vlt_y)
     wire(d, MET2, VLT_X, BOTTOM_TRACKS["VLT"], VLT_X, vlt_y)
     d.pin(MET2, "VLT", VLT_X - 0.15, vlt_y - 2.0, VLT_X + 0.15, vlt_y - 1.0)
-    vnode_y = LONG_Y0 + RES_PITCH
-    via(d, VNODE_X, vnode_y)
-    wire(d, MET2, VNODE_X, TOP_TRACKS["VNODE"], VNODE_X, vnode_y)
-    nref_y = LONG_Y0 + 21 * RES_PITCH
-    via(d, NREF_X, nref_y)
-    wire(d, MET2, NREF_X, NREF_LINE, NREF_X, nref_y)
+    via(d, VNODE_X, row_y[row["RA10"]])
+    wire(d, MET2, VNODE_X, TOP_TRACKS["VNODE"], VNODE_X, row_y[row["RA10"]])
+    via(d, NREF_X, row_y[row["RREF11"]])
+    wire(d, MET2, NREF_X, NREF_LINE, NREF_X, row_y[row["RREF11"]])
 
     # UNIT ARRAY: RD1, RD2 AND RS
     units = ["DUMMY"] + UNIT_ORDER + ["DUMMY"]
@@ -293,15 +302,12 @@ def build():
             stub(this, side, track_y)
             stub(following, side, track_y)
             wire(d, MET2, unit_x[this], track_y, unit_x[following], track_y)
-        exit_side = "top" if side == "bottom" else "bottom"
-        if len(chain) == 1:
-            exit_side = "top" if entry == "bottom" else "bottom"
-        ends[name] = (chain[0], chain[-1], exit_side)
+        ends[name] = (chain[0], chain[-1])
 
     # string ends: VLT, VD2 between RD1 and RD2, VS2, and VSS on the rail
-    rd1_first, rd1_last, _ = ends["1"]
-    rd2_first, rd2_last, _ = ends["2"]
-    rs_first, rs_last, _ = ends["S"]
+    rd1_first, rd1_last = ends["1"]
+    rd2_first, rd2_last = ends["2"]
+    rs_first, rs_last = ends["S"]
     stub(rd1_first, "bottom", BOTTOM_TRACKS["VLT"])
     wire(d, MET2, VLT_X - 0.15, BOTTOM_TRACKS["VLT"], unit_x[rd1_first], BOTTOM_TRACKS["VLT"])
     stub(rd1_last, "top", TOP_TRACKS["VD2"])
@@ -311,7 +317,8 @@ def build():
     to_rail(rs_last)
     vd2_start = min(unit_x[rd1_last], unit_x[rd2_first])
 
-    # unit dummies: a met1 strip over the body, down to the rail; the long array's lower dummy joins the left one
+    # unit dummies: a met1 strip over each, down to the rail; the lower long dummy comes down to the
+    # left one
     for index in (0, len(units) - 1):
         x = unit_x[index]
         d.box(MET1, x - 0.45, unit_pads[index][0][1], x + 0.45, unit_pads[index][1][3])
@@ -323,8 +330,12 @@ def build():
     m2_width = 10.0
     dummy_left = finger_row(d, 72.0, m2_y, m2_width, 0.5, ["VSS", "VSS"])
     nets = ["VD2", "VS2"] * 4 + ["VD2"]
-    columns, gates, main = finger_row(d, 74.1, m2_y, m2_width, 0.5, nets)
+    columns, gates, _ = finger_row(d, 74.1, m2_y, m2_width, 0.5, nets)
     dummy_right = finger_row(d, 83.2, m2_y, m2_width, 0.5, ["VSS", "VSS"])
+    # the rail is too far from the top of M2 (LU.2), so the dummies carry substrate taps
+    for tap_x, column_x in ((71.2, dummy_left[0][0]), (85.1, dummy_right[0][-1])):
+        tap_strip(d, PSDM, tap_x, m2_y, tap_x + 0.4, m2_y + m2_width)
+        d.box(LI, min(tap_x, column_x), m2_y + 1.0, max(tap_x + 0.4, column_x), m2_y + 1.4)
     for island in (dummy_left, dummy_right):
         x1, _, x2, _ = island[2]
         gate = island[1][0]
@@ -332,13 +343,13 @@ def build():
         poly_contact(d, gate, m2_y - 0.45)
         d.box(MET1, x1, RAIL[1] - 0.1, x2, m2_y + 0.3)
     top = m2_y + m2_width
-    gate_bar(d, gates, 0.5, top + 0.25, top + 0.65)
+    gate_bar(d, gates, 0.5, top, top + 0.25, top + 0.65)
     m2_gate = gates[3]
     poly_contact(d, m2_gate, top + 0.45)
     riser(d, m2_gate, top + 0.45, TOP_TRACKS["VNODE"])
     for x, net in zip(columns, nets):
         riser(d, x, top - 0.2, TOP_TRACKS[net])
-    d.box(NSDM, 72.0 - 0.125, m2_y - 0.125, 84.7 + 0.125, top + 0.125)
+    d.box(NSDM, dummy_left[2][0] - 0.125, m2_y - 0.125, dummy_right[2][2] + 0.125, top + 0.125)
     vs2_end = columns[-2]
     wire(d, MET2, unit_x[rs_first], TOP_TRACKS["VS2"], vs2_end + 0.15, TOP_TRACKS["VS2"])
     d.text(MET2_LABEL, "VS2", vs2_end - 1.0, TOP_TRACKS["VS2"])
@@ -350,12 +361,13 @@ def build():
     nets = ["VTEMP", "VSS"] * 4 + ["VTEMP"]
     columns, gates, island = finger_row(d, m3_x, m3_y, m3_width, 0.25, nets, M3_COLUMN)
     top = m3_y + m3_width
-    for x1, x2, column_x in ((m3_x - 0.9, m3_x - 0.5, columns[0]), (island[2] + 0.5, island[2] + 0.9, columns[-1])):
+    taps = ((m3_x - 0.9, m3_x - 0.5, columns[0]), (island[2] + 0.5, island[2] + 0.9, columns[-1]))
+    for x1, x2, column_x in taps:
         tap_strip(d, NSDM, x1, m3_y, x2, top)
         d.box(LI, min(x1, column_x), m3_y + 1.0, max(x2, column_x), m3_y + 1.4)
     d.box(PSDM, m3_x - 0.25, m3_y - 0.125, island[2] + 0.25, top + 0.125)
     d.box(NWELL, m3_x - 1.3, m3_y - 0.4, island[2] + 1.3, top + 1.0)
-    gate_bar(d, gates, 0.25, top + 0.25, top + 0.65)
+    gate_bar(d, gates, 0.25, top, top + 0.25, top + 0.65)
     m3_gate = gates[4]
     poly_contact(d, m3_gate, top + 0.45)
     riser(d, m3_gate, top + 0.45, TOP_TRACKS["VD2"])
@@ -373,8 +385,7 @@ def build():
     columns, gates, island = finger_row(d, 98.0, m1_y, 0.42, 12.0, ["VSS", "VNODE"])
     d.box(NSDM, island[0] - 0.125, m1_y - 0.125, island[2] + 0.125, m1_y + 0.545)
     d.box(POLY, gates[0] - 0.25, m1_y - 0.75, gates[0] + 0.25, m1_y)
-    poly_contact(d, gates[0], m1_y - 0.45)
-    d.pin(MET1, "VIN", gates[0] - 0.115, m1_y - 0.595, gates[0] + 0.115, m1_y - 0.305)
+    d.pin(MET1, "VIN", *poly_contact(d, gates[0], m1_y - 0.45))
     drop(d, columns[0], m1_y + 0.2)
     riser(d, columns[1], m1_y + 0.2, TOP_TRACKS["VNODE"])
     wire(d, MET2, VNODE_X - 0.15, TOP_TRACKS["VNODE"], columns[1] + 0.15, TOP_TRACKS["VNODE"])
@@ -382,11 +393,10 @@ def build():
 
     # FOLLOWER BIAS: NFET MIRROR AND MNEN
     # MNR outside, MNM inside (ABBA); every gate is NREF
-    mirror_x = 144.0
     n_y = 1.6
     nets = ["NREF", "VSS", "PREF", "VSS", "NREF"]
-    columns, gates, island = finger_row(d, mirror_x, n_y, 1.0, 4.0, nets)
-    gate_bar(d, gates, 4.0, n_y + 1.25, n_y + 1.65)
+    columns, gates, island = finger_row(d, MIRROR_X, n_y, 1.0, 4.0, nets)
+    gate_bar(d, gates, 4.0, n_y + 1.0, n_y + 1.25, n_y + 1.65)
     poly_contact(d, gates[0], n_y + 1.45)
     riser(d, gates[0], n_y + 1.45, NREF_LINE)
     for x, net in zip(columns, nets):
@@ -394,26 +404,22 @@ def build():
             drop(d, x, n_y + 0.2)
         else:
             riser(d, x, n_y + 0.8, NREF_LINE if net == "NREF" else PREF_LINE)
-    en_columns, en_gates, _ = finger_row(d, 141.0, n_y, 0.42, 0.15, ["VSS", "NREF"])
+    en_columns = switch(d, n_y, ["VSS", "NREF"], "ENB")
     drop(d, en_columns[0], n_y + 0.2)
     riser(d, en_columns[1], n_y + 0.2, NREF_LINE)
-    d.box(POLY, en_gates[0] - 0.075, n_y + 0.42, en_gates[0] + 0.075, n_y + 1.0)
-    d.box(POLY, 141.0, n_y + 0.6, en_gates[0] + 0.075, n_y + 1.05)
-    poly_contact(d, 141.2, n_y + 0.825)
-    d.pin(MET1, "ENB", 141.085, n_y + 0.68, 141.315, n_y + 0.97)
-    d.box(NSDM, 141.0 - 0.125, n_y - 0.125, island[2] + 0.125, n_y + 1.125)
+    d.box(NSDM, SWITCH_X - 0.125, n_y - 0.125, island[2] + 0.125, n_y + 1.125)
     wire(d, MET2, en_columns[1] - 0.15, NREF_LINE, NREF_X + 0.15, NREF_LINE)
 
     # FOLLOWER BIAS: PFET MIRROR AND MPEN IN THE VDD WELL
     # MPR outside, MPO inside; every gate is PREF
     p_y = 6.35
     nets = ["PREF", "VDD", "VTEMP", "VDD", "PREF"]
-    columns, gates, island = finger_row(d, mirror_x, p_y, 1.0, 4.0, nets)
-    gate_bar(d, gates, 4.0, p_y - 0.65, p_y - 0.25)
+    columns, gates, island = finger_row(d, MIRROR_X, p_y, 1.0, 4.0, nets)
+    gate_bar(d, gates, 4.0, p_y, p_y - 0.25, p_y - 0.65)
     poly_contact(d, gates[0], p_y - 0.45)
     riser(d, gates[0], p_y - 0.45, PREF_LINE)
     tap_y = (VDD_LINE - 0.15, VDD_LINE + 0.15)
-    tap_strip(d, NSDM, 141.0, tap_y[0], island[2], tap_y[1])
+    tap_strip(d, NSDM, SWITCH_X, tap_y[0], island[2], tap_y[1])
     for x, net in zip(columns, nets):
         if net == "VDD":
             riser(d, x, p_y + 0.8, VDD_LINE)
@@ -424,16 +430,12 @@ def build():
             riser(d, x, p_y + 0.8, VTEMP_TRACK)
     wire(d, MET2, vtemp_start - 0.15, VTEMP_TRACK, columns[2] + 0.15, VTEMP_TRACK)
     d.pin(MET2, "VTEMP", columns[2] - 3.0, VTEMP_TRACK - 0.15, columns[2] - 2.0, VTEMP_TRACK + 0.15)
-    en_columns, en_gates, _ = finger_row(d, 141.0, p_y, 0.42, 0.15, ["PREF", "VDD"])
+    en_columns = switch(d, p_y, ["PREF", "VDD"], "EN")
     riser(d, en_columns[0], p_y + 0.2, PREF_LINE)
     riser(d, en_columns[1], p_y + 0.2, VDD_LINE)
     d.square(MCON, en_columns[1], VDD_LINE, CUT / 2)
-    d.box(POLY, en_gates[0] - 0.075, p_y + 0.42, en_gates[0] + 0.075, p_y + 1.0)
-    d.box(POLY, 141.0, p_y + 0.6, en_gates[0] + 0.075, p_y + 1.05)
-    poly_contact(d, 141.2, p_y + 0.825)
-    d.pin(MET1, "EN", 141.085, p_y + 0.68, 141.315, p_y + 0.97)
-    d.box(PSDM, 141.0 - 0.125, p_y - 0.125, island[2] + 0.125, p_y + 1.125)
-    d.box(NWELL, 140.4, p_y - 1.25, island[2] + 0.6, tap_y[1] + 0.6)
+    d.box(PSDM, SWITCH_X - 0.125, p_y - 0.125, island[2] + 0.125, p_y + 1.125)
+    d.box(NWELL, SWITCH_X - 0.6, p_y - 1.25, island[2] + 0.6, tap_y[1] + 0.6)
     wire(d, MET2, en_columns[0] - 0.15, PREF_LINE, columns[-1] + 0.15, PREF_LINE)
     wire(d, MET2, en_columns[1] - 0.15, VDD_LINE, columns[-2] + 0.15, VDD_LINE)
     d.pin(MET2, "VDD", en_columns[1], VDD_LINE - 0.15, en_columns[1] + 1.0, VDD_LINE + 0.15)

@@ -34,6 +34,12 @@ def tap(code):
     return code + 8
 
 
+def margin(code):
+    """Codes left between a trim code and the nearer end of the range."""
+    tap(code)
+    return min(code - CODES[0], CODES[-1] - code)
+
+
 def trim_bits(code):
     """TRIM[3:0] pin levels, two's complement, bit 0 first."""
     tap(code)

@@ -213,3 +213,13 @@ def test_supply_rejects_volts_off_the_devices(volts):
     core = trimsearch.Core(RecordingSession(), 1.8)
     with pytest.raises(ValueError):
         core.supply(volts)
+
+
+def test_trim_margin_both_ends_and_range():
+    assert trim.margin(-8) == 0
+    assert trim.margin(7) == 0
+    assert trim.margin(-5) == 3
+    assert trim.margin(5) == 2
+    assert trim.margin(0) == 7
+    with pytest.raises(trim.TrimError):
+        trim.margin(8)
