@@ -10,7 +10,7 @@ SC_HD_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.
 SEQ_BUILD := $(BUILD)/seq
 RTL_BUILD := $(BUILD)/rtl
 
-.PHONY: all seq seq-cosim layout rtl-smoke unit test scan check clean
+.PHONY: all seq seq-cosim layout rtl-smoke unit test scan crossings check clean
 
 all: seq seq-cosim
 
@@ -65,6 +65,14 @@ test: unit rtl-smoke
 
 scan: all
 	signoff sim signoff/tcsr.toml whole --corner typical
+
+# each block's shortest bench at the crossings of the specification's ranges, once, outside CI
+CROSSING_CORNERS := slow,fast_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,ss_low_res,ff_high_res
+CROSSING_BENCHES := ldo_loop buf_loop slope levels trip sensor_slope trim_mux_tap test_mux_pass
+
+crossings: all layout
+	signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+		--out $(BUILD)/signoff/crossings
 
 # every configuration in signoff/ is signed off; the pending list is printed whatever the verdict
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -42,16 +42,8 @@ def main():
         print(f"{name}_code = {code}")
         print(f"{name}_extreme = {int(code in (trim.CODES[0], trim.CODES[-1]))}")
 
-        # TRIPS AFTER TRIM
-        found = trimsearch.trip_temperatures(core, code, span=SPAN_C, tolerance=TOLERANCE_C)
-        errors = {trip_c: value - trip_c for trip_c, value in found.items()}
-        for trip_c, error in errors.items():
-            print(f"{name}_err{int(trip_c)}_c = {error:.2f}")
-        outer, inner = split_errors(errors)
-        print(f"{name}_outer_c = {outer:.2f}")
-        print(f"{name}_inner_c = {inner:.2f}")
-
         # RESIDUAL AT 60 C
+        # read through the buffer before the trip search turns it off
         core.select_code(0)
         core.temperature(50.0)
         cold = core.read_atest()
@@ -62,6 +54,15 @@ def main():
         goal = reading["target"]
         print(f"{name}_pretrim_c = {(reading['readings'][0] - goal) / slope:.2f}")
         print(f"{name}_residual_c = {(reading['readings'][code] - goal) / slope:.2f}")
+
+        # TRIPS AFTER TRIM
+        found = trimsearch.trip_temperatures(core, code, span=SPAN_C, tolerance=TOLERANCE_C)
+        errors = {trip_c: value - trip_c for trip_c, value in found.items()}
+        for trip_c, error in errors.items():
+            print(f"{name}_err{int(trip_c)}_c = {error:.2f}")
+        outer, inner = split_errors(errors)
+        print(f"{name}_outer_c = {outer:.2f}")
+        print(f"{name}_inner_c = {inner:.2f}")
 
 
 if __name__ == "__main__":
