@@ -106,7 +106,8 @@ Second review
        through k. A trim window wide enough for both crossings (attempt 1, 1.20 to 1.39 V) misses
        ff with high resistors by 9.9 C and changes the slope by 11% across the codes. Open and
        listed.
-     - ``crossing`` bench, rows ``crossing_ss_low`` and ``crossing_ff_high`` (pending)
+     - ``crossing`` bench, rows ``crossing_ss_low_*``, ``crossing_ff_high_*``, ``crossing_sf_*``
+       and ``crossing_fs_*`` (pending, see R14)
    * - C2
      - Trim and trips at one supply hide the follower's supply sensitivity.
      - serious
@@ -136,3 +137,91 @@ Second review
        steps are 1.0 to 1.25 C, which holds ``slope_trim_change``. A search that ends on code 1000
        or 0111 fails a row.
      - ``trip``, rows ``trim_reach`` (every corner) and ``trim_reach_mismatch`` (30 samples)
+
+Review of the first circuit and of the drawn-core plan
+------------------------------------------------------
+
+The first circuit and the plan for drawing its core were worked through again with concrete cases.
+Figures are from the runs named in each row (extracted means the sensor, trim mux and test mux
+extracted by Magic, the rest schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The Python benches drove ngspice's shared library without the start-up lines that signoff
+       gives every batch run (``set ngbehavior=hsa`` among them), so the ss and ff corners reached
+       the pfet only in part. VTEMP at 60 C moved by 9 to 12 mV at slow and fast, and ``whole``
+       trimmed in one mode and scanned in the other.
+     - blocker
+     - Every session reads ``$SPICE_USERINIT_DIR/.spiceinit`` and runs its lines before it loads a
+       deck. A missing variable or file, or a file without ``ngbehavior``, is an error. Every
+       session figure was measured again in this mode.
+     - ``tests/unit/test_kit_mode.py``: a session and a batch run of one sensor deck at slow agree
+       within 0.1 mV; every session bench
+   * - R13
+     - After R12 the fast corner trimmed to code 0110, one code from the end, and with the sensor as
+       drawn (R17) it ended on 0111.
+     - serious
+     - The reference taps moved down by 17.4 um of the ladder's 1403 um at both ends, so the
+       typical part trims to code 1100. The corners now trim to 1011 (slow), 1100 (typical) and
+       0100 (fast), three codes from either end at slow and fast. Moving the trim window instead
+       was tried first and raised ``slope_trim_change`` to 2.9% (design notes).
+     - row ``trim_margin`` (three codes at every locked corner); ``trip`` with 30 samples at slow
+       and fast, run once outside CI (design notes)
+   * - R14
+     - Crossings after trim (``crossing`` bench, ``signoff sim`` on 734cf99, sensor extracted):
+       ss with low resistors -17.2 C, ff with high resistors +16.3 C, sf at 1.62 V +20.7 C, fs at
+       1.62 V -13.5 C, every one on an end code.
+     - serious
+     - Not fixed. Attempt 2 (M3 in moderate inversion) and attempt 3 (M3 at 0.5 and 1 um) moved the
+       crossings by a few degrees at most and made the resistor crossings worse (design notes).
+       Neither was kept, and no structural change was made. The rows stay listed with their best
+       figures and the datasheet will state the process window that the trim covers.
+     - ``crossing`` bench, rows ``crossing_*_outer`` (10 and 105 C trips, 4 C) and
+       ``crossing_*_inner`` (3 C), pending
+   * - R15
+     - The six ``whole`` temperatures sit at least 5 C from a trip, so a trip 3 to 5 C off still
+       gives right codes.
+     - minor
+     - The fix is R12's agreement test. The bench keeps its six bands.
+     - R12's test
+   * - R16
+     - A clone at a path with capital letters: ngspice lower-cased the Icarus file named in the
+       co-simulation model, warned, and ran on with no sequencer, so ``whole`` reported 10 wrong
+       codes as if the analog had failed.
+     - serious
+     - The co-simulation model names its Icarus file relative to the run folder, and the bench
+       copies it there. The batch runner fails on "Unable to open", a co-simulator count mismatch,
+       an aborted simulation or any error line.
+     - ``whole`` run from a clone at /tmp/CapsCheck/TcsrClone (commit 05e4adc): no wrong code,
+       DONE at 74.9 us; ``tests/unit/test_kit_mode.py`` (a missing co-simulator file fails)
+   * - R17
+     - The kit's res_high_po adds a head of about 299 ohm (1 um wide) and 0.247 um to every
+       instance, so a segmented sensor extracts 7 to 32 mV off its schematic.
+     - blocker
+     - cells/sensor.spice is typed out by ``cells/sensor_netlist.py`` as drawn: RA and RREF in
+       159 um segments, RD1, RD2 and RS in one 14.24 um unit, M2 and M3 in fingers, dummies at
+       the ends. The taps were re-centred on that schematic (R13).
+     - row ``sensor_match`` in signoff/sensor.toml (extracted against schematic at 0, 60 and
+       110 C, within 1 mV)
+   * - R18
+     - ``levels`` probed M1 and M2 by their schematic names, which an extracted netlist does not
+       keep, so six met level rows would fail on the drawn sensor.
+     - serious
+     - ``levels`` finds M1 and every M2 finger by their terminals (either orientation) and takes
+       the worst finger. The sensor layout labels VNODE, VS2 and VD2.
+     - ``tests/unit/test_netlist.py``; ``levels`` on the extracted sensor at every corner
+   * - R19
+     - ``make check`` built no layout and signed off only signoff/tcsr.toml, so a clean clone had
+       no GDS and a planted layout fault kept the old one.
+     - serious
+     - ``check`` depends on ``layout`` and runs signoff on every configuration in signoff/. The
+       layout fault rebuilds the GDS with ``build = "make layout"``.
+     - CI on a clean clone; fault ``test_mux_output_via_missing`` caught by LVS

@@ -1,28 +1,3 @@
-"""Layout of trim_mux: 30 transmission gates in a symmetric binary tree, drawn with klayout.db.
-
-    python3 layout/trim_mux.py build/gds/trim_mux.gds layout/trim_mux.png
-
-Floor plan, bottom to top (all sizes in nm below):
-
-    VSS rail on a p-tap strip
-    nfet select channel: S0..S3 and SB0..SB3 as met1 tracks, contacted by the nfet gates
-    nfet strip: 15 diffusion islands of two gates each (one pair of transmission gates)
-    gap: a met1 link in each source/drain column joins nfet and pfet; the tree's inner nodes
-         run on met2 tracks; T0..T15 and VIN come up to met2 pads
-    pfet strip: the same 15 islands, in the n-well
-    pfet select channel: the same eight selects, contacted by the pfet gates
-    VDD rail on an n-tap strip
-
-Every pair of transmission gates shares its output: island [Ta | gate | M | gate | Tb]. The 15
-pairs sit in one row, symmetric about the centre:
-
-    L0 L0 L0 L0 | L1 L1 | L2 | L3 | L2 | L1 L1 | L0 L0 L0 L0
-    T0..T7                 VIN                  T8..T15
-
-so VIN is the middle column of the centre pair, a straight met1 link that no other wire crosses,
-with the select tracks a strip away above and below it. The select tracks of both channels meet
-on met2 columns at both ends of the row, where the select pins are.
-"""
 import argparse
 import os
 
@@ -43,6 +18,15 @@ PAIR_PITCH = 1520                    # island plus the 270 diffusion spacing
 COLUMNS = {"L": 145, "M": 625, "R": 1105}   # source/drain contact centres
 GATES = {"P1": 385, "P2": 865}       # gate centres, 0.15 um long
 NFET_W, PFET_W = 420, 840
+
+# Floor plan, bottom to top: VSS tap strip, nfet select tracks, 15 nfet islands, met1 links and
+# met2 tree nodes, 15 pfet islands in the n-well, pfet select tracks, VDD tap strip. Each island
+# is one pair of gates sharing its output, and the row is symmetric about VIN:
+#
+#     L0 L0 L0 L0 | L1 L1 | L2 | L3 | L2 | L1 L1 | L0 L0 L0 L0
+#     T0..T7                 VIN                  T8..T15
+#
+# so VIN is a straight met1 link in the middle that no other wire crosses.
 
 # ROWS (y)
 VSS_RAIL = (0, 600)
@@ -248,7 +232,7 @@ def write_png(gds, png):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Draw the trim mux.")
     parser.add_argument("gds", help="the GDS to write")
     parser.add_argument("png", help="the picture of the cell to write")
     args = parser.parse_args()

@@ -86,12 +86,28 @@ Stretch rows, printed by the same run and gating nothing: `trip_pretrim` 2.607 C
 
 Rows not met, and every part not built yet, are listed in `signoff/pending` with their reasons.
 
+## Drawn cells
+
+The sensor, the trim mux and the test mux are drawn (klayout.db scripts under `layout/`), DRC and
+LVS clean, and every bench of `signoff/tcsr.toml` simulates their extracted netlists. The rest of
+the IP is still schematic.
+
+| Cell | Area (um2) | Row of its own | Plot |
+|---|---|---|---|
+| `sensor` | 10502 | `sensor_slope`, `sensor_match` (extracted VTEMP within 1 mV of the schematic) | `layout/sensor.png` |
+| `trim_mux` | 398 | `tap_err` (VIN against the selected tap, every code) | `layout/trim_mux.png` |
+| `test_mux` | 45 | `pass_err` (OUT against each input) | `layout/test_mux.png` |
+
+Areas are `signoff run` figures of each cell's own configuration (AREA_RUN).
+
 ## Using it
 
 | Command | What it does |
 |---|---|
 | `make scan` | trims the analog core at 60 C, then scans the whole circuit once in each code band at typical; prints TEMP and the time from EN to DONE for each scan |
-| `make check` | builds everything, runs the unit tests and the RTL smoke test, then `signoff run signoff/tcsr.toml` and prints `signoff/pending` |
+| `make check` | builds everything, runs the unit tests and the RTL smoke test, then `signoff run` on every configuration in signoff/ and prints `signoff/pending` |
+| `make layout` | draws the sensor, the trim mux and the test mux (GDS under build/gds, PNG beside each script) |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`runs/crossings.toml`), once, outside CI |
 | `make seq`, `make seq-cosim` | gate netlist of the sequencer on kit cells, and its co-simulation view |
 
 `make check` is the test command of the project and of CI.
@@ -99,7 +115,8 @@ Rows not met, and every part not built yet, are listed in `signoff/pending` with
 ## Required tools
 
 ngspice 45 with its shared library and the XSPICE `d_cosim` model for Icarus, Icarus Verilog,
-Yosys with `read_slang`, Python 3 with pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`,
+Yosys with `read_slang`, Python 3 with pytest and the klayout module, Magic and Netgen (run by
+signoff), the sky130A kit under `$PDK_ROOT`, and `signoff`,
 the sign-off command installed on this machine. `signoff run` ends with one verdict line. Only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
@@ -138,9 +155,11 @@ verdict and rows.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, and `tcsr_top.spice` (top level, included by benches) |
+| `cells/` | one SPICE subcircuit a block, and `tcsr_top.spice` (top level, included by benches); `sensor.spice` is typed out by `sensor_netlist.py` |
 | `rtl/` | `seq.sv`, the sequencer |
+| `layout/` | klayout.db scripts of the drawn cells and a PNG of each |
 | `benches/` | ngspice decks and the Python command benches; `tcsrlib/` holds their measurement code |
-| `signoff/` | `tcsr.toml`, the locked `tcsr.limits.toml` and `pending` |
+| `signoff/` | `tcsr.toml`, the locked `tcsr.limits.toml`, one configuration for each drawn cell, and `pending` |
+| `runs/` | configurations run outside CI (the crossings) |
 | `tests/` | unit tests of the measurement code, the RTL smoke test, planted faults |
 | `doc/` | design notes and the review table |

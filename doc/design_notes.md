@@ -3,19 +3,25 @@
 ## Sensor levels
 
 We set the sensor levels before sizing the trim and reference ladders. V_LTCSR is 1.4 V, so the
-ladders and the sensor's resistive branches scale with it. VTEMP runs from about 1.30 V at 0 C to
-0.88 V at 110 C at code 0000, with a slope near -3.77 mV/C at typical (`slope` bench in CI on
-fa102b4, schematic). The split between the two
-stages and the follower is:
+ladders and the sensor's resistive branches scale with it. VTEMP runs from about 1.29 V at 0 C to
+0.87 V at 110 C at code 0000, with a slope of -3.77 mV/C at typical (`slope` bench, `signoff sim`
+on 089a657, sensor extracted). The split between the two stages and the follower is:
 
-- the follower M3 (pfet, 96/0.25, well at source, 1.3 uA) gives about -2 mV/C of its own, with a
-  corner spread of about 30 mV at a fixed current;
-- the core (M1, RA, M2, RS, RD1, RD2) gives the rest through k = RD/RS = 1.2, with
-  RD2/(RD1 + RD2) = 0.444 setting V_D2 near 0.5 V (0.43 in the table below);
-- M1 is 0.42/12 um, and RA (1600 um of 1 um res_high_po) grew with M1's length;
+- the follower M3 (pfet, 8 fingers of 12/0.25 um, well at source, 1.3 uA) gives about -2 mV/C of
+  its own, with a corner spread of about 30 mV at a fixed current;
+- the core (M1, RA, M2, RS, RD1, RD2) gives the rest through k = RD/RS = 1.197, with
+  RD2/(RD1 + RD2) = 0.441 setting V_D2 near 0.5 V (0.43 in the table below);
+- M1 is 0.42/12 um, and RA (ten 159 um segments of 1 um res_high_po) grew with M1's length;
 - the trim ladder spans VIN from 1.214 V (code 1000) to 1.271 V (code 0111) in 3.8 mV steps,
-  which moves VTEMP by about 4.3 mV (1.15 C) a code at typical (operating points of the
-  schematic core deck at 60 C, codes 1000 to 0111).
+  which moves VTEMP by about 4.4 mV (1.16 C) a code at typical.
+
+The sensor netlist is written as drawn (review R17). The kit's res_high_po adds a head of about
+299 ohm and 0.247 um to every instance, so the schematic has one instance a segment, at the length
+Magic reports (0.16 um over the drawn body), and `cells/sensor_netlist.py` types it out. All its
+resistors keep the generic 1 um card, because the kit's fixed-width cards (0.35, 0.69, 1.41 um and
+up) carry other temperature coefficients and the slope was centred on the 1 um one. Written this
+way, RREF came out 2.5% larger than before and the drain divider 0.441 instead of 0.444, which
+lowered VTEMP by about 4 mV, and the reference taps were re-centred on it (see Trim margin below).
 
 The level table below is of the first cut, with M1 at 8 um and the trim ladder from 1.213 to 1.282 V
 in 4.6 mV steps. It was run on the schematic with the analog core deck of the benches (ideal
@@ -74,11 +80,25 @@ typical part still trims to code 0000. `signoff sim` of the `levels` bench (sche
 (`trip` bench without mismatch, schematic), and the worst is still at 105 C, slow (1.81 C).
 
 M1 and the trim window changed once more for the slope (attempt 3 on `slope_trim_change`, under
-design failures). With M1 at 12 um, `signoff sim` of the `levels` bench (schematic) gives M1 1.3 mV
-at slow, 54.5 mV at typical and 80.3 mV at fast at code 1000, so `level_triode` is still short of 50
-mV at slow and stays pending. M2 keeps 76.7 mV at slow. The reference taps now sit on the typical
-curve at code 1110, so that the corners trim to codes 1110 (typical), 1111 (slow) and 0011 (fast)
-with at least four codes to spare on either side.
+design failures). With M1 at 12 um and the sensor as drawn, `signoff sim` of the `levels` bench on
+089a657 (sensor extracted) gives M1 1.2 mV at slow, 54.4 mV at typical and 80.4 mV at fast at
+code 1000, so `level_triode` is still short of 50 mV at slow. M2 keeps 72.8 mV at slow and the
+ladder top 117.9 mV.
+
+`level_triode` is out of reach with this trim window, and stays in signoff/pending. The slope
+peaks where M1 meets the edge of triode, and `slope_trim_change` holds only while the window
+straddles that peak. We tried two ways of raising VIN:
+
+- attempt 1 (first cut): the window two codes higher changed the slope by 8.6% across the codes;
+- attempt 2: the window five codes (14.3 mV of VIN) higher, `slope` bench at typical and fast on
+  the extracted sensor, changed the slope by 2.69% and 2.87% against the 2% row.
+
+The analysis (attempt 3) follows from the level table. The margin at slow, code 1000, is
+VIN - Vth1 - V_NODE = 1.2 mV. In the slow table the margin grows by about 2.7 mV for each mV of
+VIN (V_NODE falls as M1 draws more current), so 50 mV of margin needs VIN about 18 mV higher at
+the bottom code, close to five codes. Attempt 2 moved the window by 14.3 mV and already broke the
+slope row. Closing both rows would need a sensor whose slope does not peak at M1's triode edge,
+which is a change of structure.
 
 The follower's current comes from VDD through a pfet mirror (L = 4 um) referenced to V_LTCSR. At
 typical, VTEMP at 60 C moves by 1.2 mV (0.3 C) between 1.62 and 1.98 V, measured on the sensor
@@ -104,29 +124,160 @@ Before the trim ladder was sized we ran the sensor at 60 C, code 0000, on the sc
 | ss, 1.62 V, resistors low (crossing) | | 97 |
 | ff, 1.98 V, resistors high (crossing) | | 42 |
 
-These are first-cut figures, with the drain divider at 0.43 and M1 at 8 um; the `crossing` rows of
-the CI run give the present design's figures. The locked corners stay inside 7 C. Where transistors
-and resistors go separate ways the spread is far outside any 4-bit trim, because V_NODE is set by RA
-against M1's channel resistance and a 15% resistor shift moves VTEMP by about 13 C through k. The
+These are first-cut figures, with the drain divider at 0.43 and M1 at 8 um. The present design,
+in the kit's simulator mode with the sensor as drawn, reads as follows at 60 C, code 0000, through
+the test buffer against the tester's target (positive reads hot). The figures are from a scratch
+script, not kept, that runs the tester's trim of the `trip` bench on the schematic netlists of
+089a657 at each case; the trim step is the mean over the 16 codes.
+
+| case | off target at code 0000 (C) | code found | trim step (C) |
+|---|---|---|---|
+| tt, 1.8 V | -4.35 | 1100 | 1.16 |
+| slow: ss, 1.62 V, resistors high | -6.33 | 1011 | 1.31 |
+| fast: ff, 1.98 V, resistors low | +3.94 | 0100 | 1.08 |
+| ss, 1.62 V, resistors low | +27.84 | 0111 | 1.05 |
+| ff, 1.98 V, resistors high | -19.64 | 1000 | 0.53 |
+| sf, 1.62 V | -27.29 | 1000 | 0.86 |
+| fs, 1.62 V | +22.35 | 0111 | 1.38 |
+
+One factor at a time (the same script before the taps moved, at 1.8 V, relative to tt): ss
+transistors +13.2 C, ff -5.8 C, resistors low +18.2 C, sf -23.1 C, fs +26.7 C. The pfet term is
+the larger one. Between ss and sf only the pfet moves, and the reading moves by 36 C, most of it
+through M3's source-gate voltage. The resistor term is next. V_NODE is set by RA against M1's
+channel resistance, so a 15% resistor shift moves VTEMP by 15 to 18 C through k. The locked
+corners pair ss with high and ff with low resistors, and these two terms then partly cancel. The
 kit moves res_high_po and res_generic_po by the same fraction (about -15 to +14% and -13 to +15% of
 sheet resistance), so changing the resistor type does not help. Any replica that makes M1's gate
 follow RA against an nfet would also cancel the temperature signal of the first stage, which comes
-from the same ratio. The `crossing` bench keeps both cases as rows and both are pending. The first
-three rows are the sensor alone with VIN held at 1.25 V and V_LTCSR at 1.4 V; the crossings come
-from the `crossing` bench (code 0000 read through the test buffer against the tester's target).
+from the same ratio.
 
-The trim step averages 1.25 C a code below code 0000 and 1.03 C above it at typical, since M1's
-stage gain falls with VIN. Around code 0000 the codes move the typical reading by +10.0 C (code
-1000) to -7.2 C (code 0111), from a sweep of the core deck over the codes at the three corners
-(schematic, a scratch script that is not kept). The fast corner trims to code 0011, five codes from
-the typical part, which leaves four codes (about 3.8 C at fast) for the 2.9 C of 3 sigma sensor
-mismatch (0.96 C sigma from 40 Monte Carlo runs of the first-cut sensor alone at 60 C). The `trip`
-bench prints `trim_at_extreme` for every corner and sample, and the rows `trim_reach` and
-`trim_reach_mismatch` fail where a search ends on code 1000 or 0111.
+### Trim margin
+
+With the sensor as drawn, the taps of the first circuit put slow on code 1111 and fast on 0111, the
+end of the range (`trip` bench, `signoff sim` on 05e4adc, sensor schematic), and the typical part on
+0000 (scratch script). Review R13 asks for three codes to either end at every locked corner. Three attempts,
+all with the scratch script above and then the `trip` bench:
+
+- attempt 1, the trim window 3.8 codes higher (RTOP 117.68 um, RBOT 1231.16 um): slow 1100,
+  typical 1101, fast 0110. The steps shrink toward the top of the window, where the fast corner
+  lands, so the window moved the corners apart as well;
+- attempt 2, wider steps (1.08, 1.1, 1.15 and 1.2 times) and the window centred on the corners:
+  slow on 1100 or 1011 and fast on 0101 in every case. With the window five codes higher and the
+  steps unchanged the `trip` bench gave 1011, 1100 and 0101, and the `slope` bench changed the slope
+  by 2.69% at typical and 2.87% at fast, against the 2% row, so the window must stay where it was;
+- attempt 3, kept: the trim window as it was, and the reference taps lowered by 17.4 um of the
+  ladder's 1403 um at both ends, about four steps of VTEMP. The tester's target moves with them,
+  so the typical part trims to 1100, slow to 1011 and fast to 0100.
+
+`signoff sim` of the `trip` bench without mismatch on 734cf99 (sensor extracted) gives codes 1011,
+1100 and 0100, three, four and three codes from the nearer end, and trip errors after trim of at
+most -0.82 C (10 C trip, slow). The row `trim_margin` holds the three codes at every locked corner.
+The window still straddles the slope peak, so `slope_trim_change` is unchanged (1.68% at slow,
+1.49% at typical, 1.74% at fast, `slope` bench on 089a657, sensor extracted).
+
+MISMATCH_PLACEHOLDER
+
+### Crossings
+
+The `crossing` bench trims each case at 60 C as the tester would and then finds every trip
+(review R14). Its rows hold the trips to the limits of the trip rows. `signoff sim` of the bench on
+734cf99 (sensor extracted):
+
+| case | code | off target at 60 C after trim (C) | worst of 10 and 105 C trips (C) | worst of 35, 85, 95 C trips (C) |
+|---|---|---|---|---|
+| ss, low resistors, 1.62 V | 0111 | +19.01 | -16.12 | -17.18 |
+| ff, high resistors, 1.98 V | 1000 | -14.82 | +16.29 | +16.15 |
+| sf, 1.62 V | 1000 | -19.59 | +20.66 | +20.56 |
+| fs, 1.62 V | 0111 | +13.00 | -13.45 | -13.14 |
+
+Every case ends on an end code, and all eight rows are in signoff/pending. The attempts on them:
+
+- attempt 1 (first circuit): a 1.20 to 1.39 V trim window met ss with low resistors but missed ff
+  with high resistors by 9.9 C and changed the slope by 11% across the codes (Design failures,
+  Sensor);
+- attempt 2: M3 in moderate inversion, 2 of its 8 fingers, so that its source-gate voltage would
+  follow the follower current and with it RREF, against the resistor term of the core. Relative to
+  the typical part at code 0000 (scratch script above) the readings moved from ss with low
+  resistors +30.9, ff with high resistors -12.6, sf -21.9 and fs +25.6 C to +29.5, -15.1, -22.3 and
+  +25.6 C. At 24 um M3 is still in weak inversion, where its source-gate voltage moves by about
+  n UT ln(1.15), 5 mV, for a 15% resistor shift. Not kept;
+- attempt 3: M3 longer at the same W/L (0.5 and 1 um), against the short-channel part of the pfet
+  corner shift. The same cases read +35.1, -26.6, -20.8 and +23.7 C at 0.5 um and +36.5, -31.6,
+  -20.2 and +22.6 C at 1 um (from +32.2, -15.3, -22.9 and +26.7 C on the same netlist). The P/N skew
+  fell by 2 to 4 C and the locked corners came within 2 C of each other, but the resistor
+  crossings grew by 3 to 16 C and VTEMP rose by 122 and 170 mV, past the level table. Not kept.
+
+No structural change was made, so none went to review. The skew is M3's threshold, and a follower
+that cancels it (a bias that makes M3's source-gate voltage follow a resistor ratio) moves the slope
+into the core, where the resistor term is then doubled. With four trim bits the trim covers the
+locked corners, and the process window it covers will be stated in the datasheet.
+
+#### Each block at the crossings
+
+`make crossings` runs each block's shortest bench once at the crossings that the specification's
+ranges allow (`runs/crossings.toml`). The figures below are from that run on 734cf99 (sensor, trim
+mux and test mux extracted, the rest schematic). Slow and cold is the locked slow corner. The
+other corners are fast and hot at 1.62 V with low resistors, sf and fs at 1.62 V and 0 or 110 C,
+and the resistor crossings (ss with low resistors at 1.62 V and 0 C, ff with high resistors at
+1.98 V and 110 C). The `slope`, `trip` and `levels` benches set their own temperatures, so the
+0 and 110 C cases of sf and fs give the same figures there.
+
+| corner | regulator (`ldo_loop`) | buffer (`buf_loop`) | sensor alone (`sensor_slope`) | trim mux, test mux | core after trim (`trip`) | level table (`levels`) |
+|---|---|---|---|---|---|---|
+| slow, 0 C | 80.6 deg, 1.3999 V | 67.1 deg | -3.737 mV/C | under 0.001 mV | code 1011, worst -0.82 C | triode 1.2 mV (listed), others met |
+| ff, low R, 1.62 V, 110 C | 79.8 deg, 1.4000 V | 63.8 deg | -3.805 mV/C | under 0.001 mV | code 0100, worst -0.69 C | met |
+| sf, 1.62 V, 0 and 110 C | 81.0 and 79.7 deg | 65.7 and 66.2 deg | -3.729 mV/C | under 0.001 mV | code 1000, +20.66 C | met |
+| fs, 1.62 V, 0 and 110 C | 80.2 and 79.7 deg | 65.3 and 65.4 deg | -3.718 mV/C | under 0.001 mV | code 0111, -13.08 C | triode -69.5 mV, M2 43 mV, comparator bottom 50 and 25 mV |
+| ss, low R, 1.62 V, 0 C | 79.7 deg, 1.3999 V | 63.2 deg | -3.364 mV/C | under 0.001 mV | code 0111, -16.96 C | triode -181.8 mV, M2 -63.9 mV |
+| ff, high R, 1.98 V, 110 C | 80.3 deg, 1.4001 V | 72.4 deg | -3.276 mV/C | under 0.001 mV | code 1000, +16.14 C | met |
+
+The regulator, the buffer, both muxes and the sensor alone work at every crossing, and every row of
+their own holds there (V_LTCSR within 0.1 mV of 1.4 V, tail headroom at least 0.30 V, buffer
+range 0.44 to 1.60 V or wider). What fails is the trim. Where transistors and resistors, or nfet
+and pfet, go separate ways the search ends on an end code and the sensor stays 13 to 21 C off
+(the R14 rows). Its nodes then leave the level table (ss with low resistors, fs), and
+`slope_trim_change` reads 3.1% (fs), 3.8% (sf), 8.1% (ff, high R) and 19.1% (ss, low R), since
+the window no longer sits on the slope peak. The comparator still decides right at every node it
+sees, but at fs, 110 C with 25 mV of margin below the lowest one, against 50 mV. These misses
+follow from R14 and are listed together in signoff/pending (`crossings_levels`).
+
+## Drawn core
+
+The sensor, the trim mux and the test mux are drawn by `layout/sensor.py`, `layout/trim_mux.py` and
+`layout/test_mux.py` (klayout.db, plain shapes on the kit's layers). `make layout` writes the GDS
+under build/gds and the PNG beside each script.
+
+| Cell | Area (um2) | Matching |
+|---|---|---|
+| `sensor` | 10502 | RA and RREF as 21 long segments in one array, a dummy at each end; RD1, RD2 and RS as 41 units in one row, mirrored about the centre unit (centroids at 20.0, 19.93 and 20.14 against 20), a dummy at each end; M2 in 8 fingers between dummies; M3 in its own well tied to VTEMP; both follower mirrors ABBA |
+| `trim_mux` | 398 | 30 transmission gates in a tree symmetric about VIN, VIN a straight link away from the select tracks |
+| `test_mux` | 45 | three transmission gates, the inputs 2.4 um apart |
+
+Areas are from `signoff run` of each cell's configuration. DRC (KLayout and Magic) and LVS (Magic
+and Netgen) are clean. Magic reports every long segment at l = 159 um and every unit at 14.24 um,
+as in the schematic. The extracted sensor against its schematic, `signoff run signoff/sensor.toml`
+on the tree of 089a657 (typical, both with their own bench sources):
+
+| T (C) | VTEMP extracted (V) | VTEMP schematic (V) |
+|---|---|---|
+| 0 | 1.285698 | 1.285699 |
+| 60 | 1.050298 | 1.050297 |
+| 110 | 0.870788 | 0.870771 |
+
+The worst difference (`sensor_match`) is +0.018 mV at typical, +0.021 mV at slow and +0.015 mV at
+fast, and the slope of the sensor alone is -3.774 mV/C both ways at typical (-3.737 and -3.809
+mV/C at slow and fast). The residual sits at 110 C and most likely comes from the junction areas that Magic
+gives the end fingers of M3. The extraction is capacitance only, so a DC bench sees no wiring
+resistance.
+
+The `slope`, trip rows and `atest` run on these extracted netlists. The layout fault
+(`tests/faults/test_mux_output_via_missing.patch`) leaves out the via from the third gate of the
+test mux to OUT, and LVS of `test_mux` fails on it.
 
 ## Design failures
 
-Each entry gives what failed, the cause and the fix. All were found on the schematic, in runs of the
+Each entry gives what failed, the cause and the fix. All but the layout entry were found on the
+schematic, in runs of the
 bench named in the entry or, where none is named, of the block's own benches (`slope` and `levels`
 for the sensor, `trip` for the comparator, `ldo_loop` and `wake` for the regulator, `buf_loop`,
 `atest` and `standby` for the test path).
@@ -164,6 +315,12 @@ for the sensor, `trip` for the comparator, `ldo_loop` and `wake` for the regulat
   1.73% at fast, so the row is met. The reference taps were moved to put the typical part on code
   1110, which leaves codes on both sides at every corner (see the untrimmed spread above).
 
+- Written as drawn (review R17), with a head on every resistor instance, the sensor came out about
+  4 mV lower and the fast corner trimmed to code 0111, the end of the range. The reference taps
+  were lowered rather than the trim window moved (Trim margin).
+- Magic's DRC flagged LU.2 at the top of M2 (n-diffusion more than 15 um from a p-tap). A substrate
+  tap strip, tied to VSS, now sits beside each M2 dummy.
+
 ### Comparator
 - A NAND hold latch driven straight from the StrongARM outputs gave alternating decisions and a
   few mV of hysteresis. The held state loaded one output more than the other through the gate
@@ -175,6 +332,15 @@ for the sensor, `trip` for the comparator, `ldo_loop` and `wake` for the regulat
   and the typical trip errors fell under 0.35 C with kit-inverter clock edges.
 - With CLKC low the hold latch has a metastable operating point, which drew 30 uA at typical and
   105 uA at fast in the regulator's testbench. The latch now has a clear input on AENB.
+
+- With EN low the whole IP drew 397 nA at fast, 110 C (`standby` bench), against the 100 nA stretch
+  row. We had put it down to the wide devices of the regulator's pass stage and the follower, and a
+  long-channel header in series with the pass stage (4 x 6/1 um, off with EN low) changed nothing
+  (310.5 nA of analog current before and after). An operating point of the standby deck with
+  `savecurrents` showed where it went: the comparator's SET and RST inverters and its output
+  inverter, 0.15 um long, leaked 89 to 126 nA each. At 0.5 um they leak a few nA, and the
+  `standby` bench gives 92.7 nA for the IP and 6.2 nA for the analog part (`signoff sim` on
+  734cf99). The header was not kept. The trip errors moved by at most 0.1 C.
 
 ### Regulator
 - A simple NMOS mirror load on the 0.18 um pair gave 40 dB and an offset that put V_LTCSR at
@@ -210,10 +376,16 @@ for the sensor, `trip` for the comparator, `ldo_loop` and `wake` for the regulat
   evaluating StrongARM at the operating point. The edge now rises at 2 us.
 - ngspice's `meas` lines print in the `name = number` form that signoff reads as figures. Every
   deck sends them to a file or to /dev/null.
+- The Python sessions ran ngspice without the start-up lines of signoff's batch runs, so the ss
+  and ff corners reached the pfet only in part (review R12). A session now runs the lines of
+  `$SPICE_USERINIT_DIR/.spiceinit` before it loads a deck, and every session figure here is from
+  that mode.
+- In a clone under a path with capitals ngspice lower-cased the Icarus file's path, warned and ran
+  on without the sequencer (review R16). The co-simulation model now names the file relative to
+  the run folder, and the batch runner fails on any load error.
+- The reworked `crossing` bench first read the 60 C residual after the trip search, which turns
+  the buffer off, and stopped on a slope of 3e-7 V/C. It now reads through the buffer first.
 
 ### Standby
-- The whole circuit with EN low draws 397 nA at fast, 110 C (`standby` bench, schematic), against
-  the 100 nA stretch row. 311 nA of it is analog leakage, mostly through the wide, short devices
-  of the regulator's pass stage and of the sensor's follower. Not fixed yet; a long-channel header
-  in series with those branches is the candidate, to be sized against the regulator's dropout at
-  slow. The stretch row gates nothing; the miss is listed in signoff/pending as `standby_stretch`.
+- See the comparator above: the stretch row `standby` is met at 92.7 nA (fast, 110 C, EN low,
+  schematic), and its entry left signoff/pending.
