@@ -63,11 +63,13 @@ def test_startup_lines_missing_or_garbled_fail(tmp_path):
 
 
 def test_batch_cosimulator_load_error_fails(tmp_path):
+    # ngspice exits 0 and prints the figure, as in a clone under a path with capitals
     deck = tmp_path / "cosim.sp"
     deck.write_text("* co-simulator that is not there\n"
                     "adut [a] [b] null dut\n"
                     ".model dut d_cosim simulation=\"ivlng\" sim_args=[\"nosuch.vvp\"]\n"
                     "va a 0 pulse(0 1.8 0 1n 1n 5n 10n)\n"
-                    ".control\ntran 1n 20n\necho \"done_v = 1\"\n.endc\n.end\n")
-    with pytest.raises(ngspice.SimulationError):
+                    "rb b 0 1k\n"
+                    ".control\nop\necho \"done_v = 1\"\n.endc\n.end\n")
+    with pytest.raises(ngspice.SimulationError, match="Unable to open"):
         ngspice.run_batch(str(deck), str(tmp_path / "cosim.log"))
