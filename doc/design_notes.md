@@ -175,7 +175,17 @@ most -0.82 C (10 C trip, slow). The row `trim_margin` holds the three codes at e
 The window still straddles the slope peak, so `slope_trim_change` is unchanged (1.68% at slow,
 1.49% at typical, 1.74% at fast, `slope` bench on 089a657, sensor extracted).
 
-MISMATCH_PLACEHOLDER
+The `trip` bench with 30 fixed-seed mismatch samples at slow and at fast, run once outside CI
+(`signoff sim` on 734cf99, sensor extracted), gives:
+
+| corner | codes found | searches ending on 1000 or 0111 | worst trip error (C) |
+|---|---|---|---|
+| slow | 1010 to 1101 (sigma 0.9 codes) | 0 of 30 | +2.50 (105 C, sample 21) |
+| fast | 0010 to 0110 (sigma 0.9 codes) | 0 of 30 | +1.94 (35 C, sample 21) |
+
+Mismatch moves the code by about 0.9 codes (sigma). The nearest samples came within two codes of
+the end at slow and within one at fast, so the margin is three sigma at the locked corners and no
+more. CI runs the 30 samples at typical (rows `trip_mismatch` and `trim_reach_mismatch`).
 
 ### Crossings
 
