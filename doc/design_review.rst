@@ -45,16 +45,16 @@ Plan review
    * - R5
      - Untrimmed spread at 60 C of 25 to 33 C at slow and fast, beyond a 4-bit trim.
      - serious
-     - Spread made a design figure: at code 0000 the worst trip at the locked corners is 4.0 C
-       off (fast; ``trip`` in CI on fa102b4, schematic). The trim reaches -7.2 to +10.0 C around
-       code 0000 (a scratch sweep of the schematic core deck), and the typical part trims to code
-       1110. The crossings are not fixed (see C1).
+     - Spread made a design figure: at code 0000 the worst trip at the locked corners is 7.4 C
+       off (slow; ``trip`` in CI on 70ef98b, sensor extracted). The typical part trims to code
+       1100, and slow and fast to 1011 and 0100, three codes from either end. The crossings are not
+       fixed (see C1 and R14).
      - ``trip`` figure ``pretrim_worst_c``; ``crossing`` bench
    * - R6
      - Slope change across codes and a 1.5 C step leave the 10 C trip at 4.1 C.
      - serious
      - M1 at 12 um and a 57 mV trim window in 3.8 mV steps, placed so that the slope maximum of
-       every corner lies inside it (1.73% at most, ``slope`` in CI on fa102b4, schematic); tester
+       every corner lies inside it (1.74% at most, ``slope`` in CI on 70ef98b, sensor extracted); tester
        target keeps the typical bow (``BOW_FRACTION``).
      - ``slope`` (``trim_change_pct``, ``vs_typical_pct``); ``trip``
    * - R7
@@ -100,7 +100,8 @@ Second review
      - Covered by
    * - C1
      - The spread closes only where transistors and resistors move together. ss with low
-       resistors reads 33 C hot before trim and 24 C after the last code (CI on fa102b4).
+       resistors reads 27.8 C hot before trim and 19.0 C after the last code (``crossing`` in CI on
+       70ef98b).
      - serious
      - Not fixed. V_NODE follows RA against M1's channel, so a 15% resistor shift reaches VTEMP
        through k. A trim window wide enough for both crossings (attempt 1, 1.20 to 1.39 V) misses
@@ -111,12 +112,11 @@ Second review
    * - C2
      - Trim and trips at one supply hide the follower's supply sensitivity.
      - serious
-     - Long-channel follower mirror. Trimmed at 1.8 V, the trips move by at most 0.49 C between
-       1.62 and 1.98 V; the worst error is -1.67 C at 10 C (slow, 1.62 V), in CI on fa102b4
-       (schematic). The budget has a 0.5 C
-       supply term.
+     - Long-channel follower mirror. Trimmed at 1.8 V, the trips move by at most 0.54 C between
+       1.62 and 1.98 V; the worst error is +1.09 C at 95 C (slow, 1.98 V), in CI on 70ef98b
+       (sensor extracted). The budget has a 0.5 C supply term.
      - ``trip_supply`` bench, rows ``supply_trip10`` to ``supply_trip105`` (met at typical,
-       slow and fast, schematic)
+       slow and fast)
    * - C3
      - A START longer than a scan repeats scans or loses the next START.
      - serious
@@ -130,13 +130,14 @@ Second review
    * - C5
      - The trim range leaves nothing for mismatch beyond the corner spread.
      - serious
-     - The reference taps put the typical part on code 1110, and the locked corners trim to codes
-       1110 to 0011 (CI on fa102b4, schematic). Four codes (about 3.8 C, scratch sweep of the core
-       deck) are left at fast against 2.9 C of sensor mismatch at 3 sigma (0.96 C sigma). The 2 C
-       step was not taken, because the slope's change over the codes grows with the trim window; the
-       steps are 1.0 to 1.25 C, which holds ``slope_trim_change``. A search that ends on code 1000
-       or 0111 fails a row.
-     - ``trip``, rows ``trim_reach`` (every corner) and ``trim_reach_mismatch`` (30 samples)
+     - The reference taps put the typical part on code 1100, and the locked corners trim to codes
+       1011 to 0100 (CI on 70ef98b, sensor extracted), three codes from either end. Mismatch moves
+       the code by 0.9 codes (sigma), and 30 samples at slow and at fast ended two and one codes from
+       the end at worst (design notes, Trim margin). The 2 C step was not taken, because the slope's
+       change over the codes grows with the trim window; the steps are 1.0 to 1.3 C, which holds
+       ``slope_trim_change``. A search that ends on code 1000 or 0111 fails a row.
+     - ``trip``, rows ``trim_reach`` and ``trim_margin`` (every corner) and ``trim_reach_mismatch``
+       (30 samples)
 
 Review of the first circuit and of the drawn-core plan
 ------------------------------------------------------

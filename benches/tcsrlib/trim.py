@@ -4,7 +4,8 @@ import math
 CODES = tuple(range(-8, 8))
 
 # The typical sensor at 60 C lies this share of (V35 - V85) off the mean of the
-# 35 C and 85 C references (code 1110, tt, 1.8 V); the target keeps that bow.
+# 35 C and 85 C references (tt, 1.8 V, measured at code 1110 before every tap moved down by the
+# same four steps, which leaves the share nearly as it was); the target keeps that bow.
 BOW_FRACTION = -0.01193
 
 

@@ -26,14 +26,16 @@ CLK 1 MHz, START, EN -> seq (clock gate, wake, reference stepping, latching, tes
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the `signoff run` of CI
-on commit fa102b4 (build/signoff/tcsr/report.json of that run). Each row shows its worst value
+Every figure below is from the `signoff run` of CI on commit 70ef98b (build/signoff/tcsr/report.json
+of that run). Every bench that contains the sensor, the trim mux or the test mux simulated their
+netlists extracted from the layout; the other blocks are schematic. Each row shows its worst value
 and where it fell, and the range over the corners or samples the row covers. Limits are the
-specification's, except on the rows of our own: `level_*` (the 50 mV margins of the level
-table), `crossing_*` (after trim, within about one trim step of the target where transistors and
-resistors go separate ways), `supply_trip*` (the trip rows' limits, trimmed at 1.8 V and
-measured at 1.62, 1.8 and 1.98 V) and `trim_reach*` (1 where the trim search ends on code 1000
-or 0111).
+specification's, except on the rows of our own: `level_*` (the 50 mV margins of the level table),
+`crossing_*` (the trip errors after trim, held to the trip rows' limits, where transistors and
+resistors or nfet and pfet go separate ways), `supply_trip*` (the trip rows' limits, trimmed at
+1.8 V and measured at 1.62, 1.8 and 1.98 V), `trim_reach*` (1 where the trim search ends on code
+1000 or 0111) and `trim_margin` (codes left to the nearer end). The `crossing` rows run once at
+their own corners, and signoff labels them typical.
 
 | Row | Bench | Worst, where | Range | Limit | Status |
 |---|---|---|---|---|---|
@@ -41,48 +43,54 @@ or 0111).
 | `code_corners` | `whole` | 0 at typical | 0 to 0 | at most 0 | met |
 | `done_typical` | `whole` | 74.903 us at typical | one corner | at most 100 | met |
 | `done_corners` | `whole` | 74.903 us at typical | 74.903 to 74.903 | at most 100 | met |
-| `slope` | `slope` | -3.859 mV/C at fast | -3.859 to -3.6884 | at least -4, at most -3 | met |
-| `slope_vs_typical` | `slope` | 2.425 % at fast | -2.103 to 2.425 | at least -5, at most 5 | met |
-| `slope_trim_change` | `slope` | 1.733 % at fast | 1.466 to 1.733 | at most 2 | met |
-| `startup` | `wake` | 3.68202 us at slow | 1.7002 to 3.682 | at most 30 | met |
-| `trip10` | `trip` | 1.093 C at fast | -0.36 to 1.093 | at least -4, at most 4 | met |
-| `trip35` | `trip` | 1.031 C at fast | 0.055 to 1.031 | at least -3, at most 3 | met |
-| `trip85` | `trip` | 1.471 C at slow | -0.116 to 1.471 | at least -3, at most 3 | met |
-| `trip95` | `trip` | 1.74 C at slow | -0.372 to 1.74 | at least -3, at most 3 | met |
-| `trip105` | `trip` | 1.935 C at slow | -0.873 to 1.935 | at least -4, at most 4 | met |
-| `trip_mismatch` | `trip` | 1.727 C at typical sample 28 | -1.3 to 1.727 | at least -5, at most 5 | met |
-| `power` | `power` | 0.37517 uW at typical | one corner | at most 0.5 | met |
-| `idle_static` | `standby` | 10.0118 nA at fast temp=25 | 0.25949 to 10.012 | at most 50 | met |
-| `ldo_pm` | `ldo_loop` | 79.2897 deg at fast | 79.29 to 80.457 | at least 50 | met |
+| `slope` | `slope` | -3.8063 mV/C at fast | -3.8063 to -3.7361 | at least -4, at most -3 | met |
+| `slope_vs_typical` | `slope` | -0.944 % at slow | -0.944 to 0.918 | at least -5, at most 5 | met |
+| `slope_trim_change` | `slope` | 1.742 % at fast | 1.49 to 1.742 | at most 2 | met |
+| `startup` | `wake` | 3.90515 us at slow | 1.7295 to 3.9051 | at most 30 | met |
+| `trip10` | `trip` | -0.824 C at slow | -0.824 to -0.079 | at least -4, at most 4 | met |
+| `trip35` | `trip` | -0.824 C at slow | -0.824 to 0.385 | at least -3, at most 3 | met |
+| `trip85` | `trip` | 0.446 C at slow | -0.311 to 0.446 | at least -3, at most 3 | met |
+| `trip95` | `trip` | 0.555 C at slow | -0.262 to 0.555 | at least -3, at most 3 | met |
+| `trip105` | `trip` | 0.775 C at slow | -0.311 to 0.775 | at least -4, at most 4 | met |
+| `trip_mismatch` | `trip` | 2.094 C at typical sample 21 | -1.63 to 2.094 | at least -5, at most 5 | met |
+| `power` | `power` | 0.37075 uW at typical | one corner | at most 0.5 | met |
+| `idle_static` | `standby` | 0.487211 nA at fast temp=25 | 0.21908 to 0.48721 | at most 50 | met |
+| `ldo_pm` | `ldo_loop` | 79.3926 deg at fast | 79.393 to 80.55 | at least 50 | met |
 | `buf_pm` | `buf_loop` | 67.1052 deg at slow | 67.105 to 68.478 | at least 50 | met |
-| `atest` | `atest` | -0.0219317 mV at fast | one corner | at least -2, at most 2 | met |
+| `atest` | `atest` | -0.0210598 mV at fast | one corner | at least -2, at most 2 | met |
 | `model` | `model` | not built yet | | | open (pending) |
 | `seq_bench` | `seq_tb` | not built yet | | | open (pending) |
 | `seq_reset` | `seq_tb` | not built yet | | | open (pending) |
 | `flow_violations` | `seq_flow` | not built yet | | | open (pending) |
 | `flow_setup` | `seq_flow` | not built yet | | | open (pending) |
 | `flow_hold` | `seq_flow` | not built yet | | | open (pending) |
-| `level_triode` | `levels` | 1.3 mV at slow | 1.3 to 80.3 | at least 50 | open (pending) |
-| `level_saturation` | `levels` | 76.7 mV at slow | 76.7 to 108.6 | at least 50 | met |
-| `level_ladder_top` | `levels` | 119.7 mV at slow | 119.7 to 137.6 | at least 50 | met |
+| `level_triode` | `levels` | 1.2 mV at slow | 1.2 to 80.4 | at least 50 | open (pending) |
+| `level_saturation` | `levels` | 72.8 mV at slow | 72.8 to 104.3 | at least 50 | met |
+| `level_ladder_top` | `levels` | 117.9 mV at slow | 117.9 to 162.1 | at least 50 | met |
 | `level_buffer_top` | `levels` | 200 mV at slow | 200 to 564.9 | at least 50 | met |
-| `level_buffer_bottom` | `levels` | 424.1 mV at slow | 424.1 to 546.3 | at least 50 | met |
-| `level_comparator_bottom` | `levels` | 100 mV at fast | 100 to 200 | at least 50 | met |
-| `level_comparator_top` | `levels` | 200 mV at slow | 200 to 325 | at least 50 | met |
-| `crossing_ss_low` | `crossing` | 23.97 C at typical | one corner | at least -1, at most 1 | open (pending) |
-| `crossing_ff_high` | `crossing` | -15.72 C at typical | one corner | at least -1, at most 1 | open (pending) |
-| `supply_trip10` | `trip_supply` | -1.666 C at slow | -1.666 to 1.093 | at least -4, at most 4 | met |
-| `supply_trip35` | `trip_supply` | -1.227 C at slow | -1.227 to 1.031 | at least -3, at most 3 | met |
-| `supply_trip85` | `trip_supply` | -0.507 C at fast | -0.507 to 0.311 | at least -3, at most 3 | met |
-| `supply_trip95` | `trip_supply` | -0.787 C at fast | -0.787 to 0.653 | at least -3, at most 3 | met |
-| `supply_trip105` | `trip_supply` | -1.117 C at fast | -1.117 to 0.824 | at least -4, at most 4 | met |
-| `trim_reach` | `trip` | 0 at typical | 0 to 0 | at least 0, at most 0 | met |
-| `trim_reach_mismatch` | `trip` | 0 at typical sample 1 | 0 to 0 | at least 0, at most 0 | met |
+| `level_buffer_bottom` | `levels` | 420.9 mV at slow | 420.9 to 527.1 | at least 50 | met |
+| `level_comparator_bottom` | `levels` | 75 mV at typical | 75 to 200 | at least 50 | met |
+| `level_comparator_top` | `levels` | 200 mV at slow | 200 to 375 | at least 50 | met |
+| `crossing_ss_low_outer` | `crossing` | -16.12 C at typical | one corner | at least -4, at most 4 | open (pending) |
+| `crossing_ss_low_inner` | `crossing` | -17.18 C at typical | one corner | at least -3, at most 3 | open (pending) |
+| `crossing_ff_high_outer` | `crossing` | 16.29 C at typical | one corner | at least -4, at most 4 | open (pending) |
+| `crossing_ff_high_inner` | `crossing` | 16.15 C at typical | one corner | at least -3, at most 3 | open (pending) |
+| `crossing_sf_outer` | `crossing` | 20.66 C at typical | one corner | at least -4, at most 4 | open (pending) |
+| `crossing_sf_inner` | `crossing` | 20.56 C at typical | one corner | at least -3, at most 3 | open (pending) |
+| `crossing_fs_outer` | `crossing` | -13.45 C at typical | one corner | at least -4, at most 4 | open (pending) |
+| `crossing_fs_inner` | `crossing` | -13.14 C at typical | one corner | at least -3, at most 3 | open (pending) |
+| `supply_trip10` | `trip_supply` | -0.824 C at slow | -0.824 to -0.287 | at least -4, at most 4 | met |
+| `supply_trip35` | `trip_supply` | -0.824 C at slow | -0.824 to 0.433 | at least -3, at most 3 | met |
+| `supply_trip85` | `trip_supply` | 0.616 C at slow | -0.507 to 0.616 | at least -3, at most 3 | met |
+| `supply_trip95` | `trip_supply` | 1.093 C at slow | -0.47 to 1.093 | at least -3, at most 3 | met |
+| `supply_trip105` | `trip_supply` | 1.019 C at slow | -0.69 to 1.019 | at least -4, at most 4 | met |
+| `trim_reach` | `trip` | 0 flag at typical | 0 to 0 | at least 0, at most 0 | met |
+| `trim_margin` | `trip` | 3 codes at slow | 3 to 4 | at least 3 | met |
+| `trim_reach_mismatch` | `trip` | 0 flag at typical sample 1 | 0 to 0 | at least 0, at most 0 | met |
 
-Stretch rows, printed by the same run and gating nothing: `trip_pretrim` 2.607 C at typical
-(-3.955 C to 3.193 C over the corners at code 0000, no limit), `trip_2c` 1.935 C at slow
-(within 2 C, met) and `standby` 397 nA at fast, 110 C (against 100 nA, missed and listed as
-`standby_stretch`).
+Stretch rows, printed by the same run and gating nothing: `trip_pretrim` 4.658 C at typical (-4.717
+to 7.354 C over the corners at code 0000, no limit), `trip_2c` -0.824 C at slow (within 2 C, met)
+and `standby` 92.7 nA at fast, 110 C (against 100 nA, met).
 
 Rows not met, and every part not built yet, are listed in `signoff/pending` with their reasons.
 
@@ -98,7 +106,8 @@ the IP is still schematic.
 | `trim_mux` | 398 | `tap_err` (VIN against the selected tap, every code) | `layout/trim_mux.png` |
 | `test_mux` | 45 | `pass_err` (OUT against each input) | `layout/test_mux.png` |
 
-Areas are `signoff run` figures of each cell's own configuration (AREA_RUN).
+Areas are `signoff run` figures of each cell's own configuration in CI on 70ef98b, where all
+three ended in SIGNOFF PASS.
 
 ## Using it
 
@@ -149,7 +158,9 @@ on the pending list. The same run on a clean clone of a00c837, which changes onl
 took 582 s and gave the same verdict. On commit fa102b4, after the sensor and trim ladder
 changes, it took 558 s; SIGNOFF OPEN, with 32 of 41 rows met and every failure on the pending
 list. On 1fb43c9, which changes only documents after fa102b4, it took 626 s with the same
-verdict and rows.
+verdict and rows. On 70ef98b, with the three cells drawn and signoff run on every
+configuration in signoff/, it took 940 s. `tcsr` ended SIGNOFF OPEN with 33 of 48 rows met and
+every failure on the pending list, and `sensor`, `trim_mux` and `test_mux` ended SIGNOFF PASS.
 
 ## Layout of the repository
 

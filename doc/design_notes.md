@@ -106,11 +106,11 @@ alone with VIN held.
 
 Supply term of the trip budget (second review, case 2). The `trip_supply` bench trims at 60 C and
 1.8 V, keeps the code and finds every trip at 1.62, 1.8 and 1.98 V. In the `signoff run` of CI on
-commit fa102b4 (schematic, typical, slow and fast) the trips move by 0.16 to 0.49 C across the
-supply range, and the largest errors are -1.67 C at 10 C (slow, 1.62 V) and -1.12 C at 105 C
-(fast, 1.62 V), all inside the limits of the trip rows, which the bench repeats as rows of our own
-(`supply_trip10` to `supply_trip105`). The budget therefore carries a supply term of 0.5 C at
-every trip.
+commit 70ef98b (typical, slow and fast, sensor extracted) the trips move by 0.18 to 0.54 C across
+the supply range, and the largest errors are +1.09 C at 95 C and +1.02 C at 105 C (slow, 1.98 V)
+and -0.82 C at 10 C (slow, 1.62 V), all inside the limits of the trip rows, which the bench repeats
+as rows of our own (`supply_trip10` to `supply_trip105`). The budget therefore carries a supply
+term of 0.5 C at every trip.
 
 ## Untrimmed spread
 
@@ -323,7 +323,8 @@ for the sensor, `trip` for the comparator, `ldo_loop` and `wake` for the regulat
   position (-10 to +10 mV) gave at best 2.41% at 4.6 mV steps. With 3.8 mV steps, M1 at 12 um and
   the window 5 mV lower, the `slope` bench (schematic) gives 1.72% at slow, 1.47% at typical and
   1.73% at fast, so the row is met. The reference taps were moved to put the typical part on code
-  1110, which leaves codes on both sides at every corner (see the untrimmed spread above).
+  1110, which leaves codes on both sides at every corner. They have since moved to 1100 (Trim
+  margin).
 
 - Written as drawn (review R17), with a head on every resistor instance, the sensor came out about
   4 mV lower and the fast corner trimmed to code 0111, the end of the range. The reference taps
