@@ -137,7 +137,8 @@ One scan of the whole circuit with the sequencer as its gate netlist on transist
 thread, `trtol=1`). That is over the 3 minutes we allow for a
 scan in CI, so the `whole` bench runs the sequencer's RTL in Icarus through ngspice's `d_cosim`,
 with a kit buffer on transistors at every pin, so that each analog net sees a real driver. A scan
-then takes about 25 s. The `power` and `standby` benches keep the full gate netlist on
+then took about 25 s in the first `whole` runs (schematic). The `power` and `standby` benches
+keep the full gate netlist on
 transistors.
 
 The default `trtol` of 7 lets ngspice step over the flop and latch edges, and gate-level scans

@@ -347,7 +347,8 @@ for the sensor, `trip` for the comparator, `ldo_loop` and `wake` for the regulat
 - With EN low the whole IP drew 397 nA at fast, 110 C (`standby` bench), against the 100 nA stretch
   row. We had put it down to the wide devices of the regulator's pass stage and the follower, and a
   long-channel header in series with the pass stage (4 x 6/1 um, off with EN low) changed nothing
-  (310.5 nA of analog current before and after). An operating point of the standby deck with
+  (310.5 nA of analog current before and after), while V_LTCSR at slow stayed at 1.3998 V with
+  it (`ldo_loop` and `wake` at slow, so the dropout held). An operating point of the standby deck with
   `savecurrents` showed where it went: the comparator's SET and RST inverters and its output
   inverter, 0.15 um long, leaked 89 to 126 nA each. At 0.5 um they leak a few nA, and the
   `standby` bench gives 92.7 nA for the IP and 6.2 nA for the analog part (`signoff sim` on
