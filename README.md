@@ -161,7 +161,9 @@ changes, it took 558 s; SIGNOFF OPEN, with 32 of 41 rows met and every failure o
 list. On 1fb43c9, which changes only documents after fa102b4, it took 626 s with the same
 verdict and rows. On 70ef98b, with the three cells drawn and signoff run on every
 configuration in signoff/, it took 940 s. `tcsr` ended SIGNOFF OPEN with 33 of 48 rows met and
-every failure on the pending list, and `sensor`, `trim_mux` and `test_mux` ended SIGNOFF PASS.
+every failure on the pending list, and `sensor`, `trim_mux` and `test_mux` ended SIGNOFF PASS. On 124f5a2,
+which changes only comments, documents and one reason string after 70ef98b, it took 990 s with the
+same verdicts and rows.
 
 ## Layout of the repository
 
