@@ -29,7 +29,7 @@ XMR4 X2 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 
 * HOLD LATCH
 * equal inverters buffer both outputs so that the held state never loads one side more; they
-* and the output inverter are 0.5 um long, because at 0.15 um they leaked 430 nA at ff, 110 C
+* and the output inverter are 0.5 um long, because at 0.15 um they leaked about 300 nA at ff, 110 C
 XMPS SET OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNS SET OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPR RST OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26

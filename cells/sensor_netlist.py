@@ -74,8 +74,10 @@ def netlist():
               "* short, wide M3 in weak inversion, in its own well at its source to drop the body effect"]
     lines += fingers("M3", "VSS", "VD2", "VTEMP", "VTEMP", "pfet_01v8", M3_FINGERS, M3_WIDTH, 0.25)
     lines += ["", "* POWER DOWN",
-              "XMPEN PREF EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 " + junctions(0.42),
-              "XMNEN NREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 " + junctions(0.42),
+              "XMPEN PREF EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 " + junctions(0.42)
+              + " $ minimum, only holds the mirror gates off",
+              "XMNEN NREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 " + junctions(0.42)
+              + " $ minimum, only holds the mirror gates off",
               ".ends sensor", ""]
     return "\n".join(lines)
 

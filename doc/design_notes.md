@@ -13,7 +13,8 @@ on 089a657, sensor extracted). The split between the two stages and the follower
   RD2/(RD1 + RD2) = 0.441 setting V_D2 near 0.5 V (0.43 in the table below);
 - M1 is 0.42/12 um, and RA (ten 159 um segments of 1 um res_high_po) grew with M1's length;
 - the trim ladder spans VIN from 1.214 V (code 1000) to 1.271 V (code 0111) in 3.8 mV steps,
-  which moves VTEMP by about 4.4 mV (1.16 C) a code at typical.
+  which moves VTEMP by about 4.4 mV (1.16 C) a code at typical (mean over the 16 codes, scratch
+  script of the Untrimmed spread section, schematic).
 
 The sensor netlist is written as drawn (review R17). The kit's res_high_po adds a head of about
 299 ohm and 0.247 um to every instance, so the schematic has one instance a segment, at the length
@@ -286,11 +287,12 @@ test mux to OUT, and LVS of `test_mux` fails on it.
 
 ## Design failures
 
-Each entry gives what failed, the cause and the fix. All but the layout entry were found on the
-schematic, in runs of the
-bench named in the entry or, where none is named, of the block's own benches (`slope` and `levels`
-for the sensor, `trip` for the comparator, `ldo_loop` and `wake` for the regulator, `buf_loop`,
-`atest` and `standby` for the test path).
+Each entry gives what failed, the cause and the fix, found in runs of the bench named in the entry
+or, where none is named, of the block's own benches (`slope` and `levels` for the sensor, `trip`
+for the comparator, `ldo_loop` and `wake` for the regulator, `buf_loop`, `atest` and `standby` for
+the test path). Entries from before the core was drawn ran on the schematic. Those from the drawn
+core on ran with the sensor, the trim mux and the test mux extracted, and the LU.2 entry came from
+Magic's DRC.
 
 ### Sensor
 - First sizing put V_NODE at 0.05 V with M2 off, so the whole slope came from the follower.
@@ -331,6 +333,12 @@ for the sensor, `trip` for the comparator, `ldo_loop` and `wake` for the regulat
   were lowered rather than the trim window moved (Trim margin).
 - Magic's DRC flagged LU.2 at the top of M2 (n-diffusion more than 15 um from a p-tap). A substrate
   tap strip, tied to VSS, now sits beside each M2 dummy.
+- Moving the trim window up to give the fast corner three codes (review R13) changed the slope by
+  2.69% at typical and 2.87% at fast across the codes, against the 2% row, because the window left
+  the slope peak at M1's triode edge. The window went back, and the reference taps moved instead
+  (Trim margin).
+- Attempts 2 and 3 on the crossing rows (M3 narrower, M3 longer) did not bring the crossings near
+  the trip limits, and attempt 3 moved VTEMP past the level table. Neither was kept (Crossings).
 
 ### Comparator
 - A NAND hold latch driven straight from the StrongARM outputs gave alternating decisions and a
@@ -397,6 +405,9 @@ for the sensor, `trip` for the comparator, `ldo_loop` and `wake` for the regulat
   the run folder, and the batch runner fails on any load error.
 - The reworked `crossing` bench first read the 60 C residual after the trip search, which turns
   the buffer off, and stopped on a slope of 3e-7 V/C. It now reads through the buffer first.
+- The unit test of a missing co-simulator file ran a transient, which once hung ngspice for ten
+  minutes with no sequencer to answer. The error comes at load time, so the test deck now runs an
+  operating point, and the test checks that the failure names "Unable to open".
 
 ### Standby
 - See the comparator above: the stretch row `standby` is met at 92.7 nA (fast, 110 C, EN low,
