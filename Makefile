@@ -8,9 +8,8 @@ SC_HD_SPICE   := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 SC_HD_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 
 SEQ_BUILD := $(BUILD)/seq
-RTL_BUILD := $(BUILD)/rtl
 
-.PHONY: all seq seq-cosim layout rtl-smoke unit test scan crossings check clean
+.PHONY: all seq seq-cosim layout unit test scan crossings transfer plots check clean
 
 all: seq seq-cosim
 
@@ -49,19 +48,11 @@ $(BUILD)/gds/%.gds: layout/%.py
 	mkdir -p $(BUILD)/gds
 	$(KLAYOUT_PYTHON) $< $@ layout/$*.png
 
-# RTL SMOKE TEST
-rtl-smoke: $(RTL_BUILD)/seq_smoke.vvp
-	vvp -N $<
-
-$(RTL_BUILD)/seq_smoke.vvp: tests/rtl/seq_smoke.sv rtl/seq.sv
-	mkdir -p $(RTL_BUILD)
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s seq_smoke -o $@ $^ $(SC_HD_VERILOG)
-
 # TESTS AND SIGN-OFF
 unit:
 	python3 -m pytest -q tests/unit
 
-test: unit rtl-smoke
+test: unit
 
 scan: all
 	signoff sim signoff/tcsr.toml whole --corner typical
@@ -73,6 +64,20 @@ CROSSING_BENCHES := ldo_loop buf_loop slope levels trip sensor_slope trim_mux_ta
 crossings: all layout
 	signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 		--out $(BUILD)/signoff/crossings
+
+# TRIP TRANSFER FROM THE MODEL
+# the model bench fits each corner, then the model is trimmed and scanned every 0.1 C; outside CI
+TRANSFER := $(BUILD)/transfer
+
+transfer: all layout
+	signoff sim signoff/tcsr.toml model --corner typical,slow,fast -j 3 --out $(BUILD)/signoff/model_fits
+	python3 scripts/model_transfer.py $(BUILD)/signoff/model_fits $(TRANSFER) doc/trip_transfer.md \
+		--run "signoff sim on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells rtl benches layout || echo ' with local changes')"
+
+# DATASHEET PLOTS
+# needs matplotlib (pip install matplotlib); the drawn cells' pictures come from make layout
+plots: transfer
+	python3 scripts/plots.py $(BUILD)/signoff/model_fits $(TRANSFER) doc
 
 # every configuration in signoff/ is signed off; the pending list is printed whatever the verdict
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -121,7 +121,7 @@ Second review
      - A START longer than a scan repeats scans or loses the next START.
      - serious
      - One scan a START rise; the clock gate opens while START differs from its register.
-     - ``make rtl-smoke`` (4000-cycle START); ``seq_tb`` pending
+     - ``seq_tb`` (START held longer than a scan, START during a scan), row ``seq_bench``
    * - C4
      - Three scan temperatures leave crossed select lines unseen.
      - serious
@@ -226,3 +226,14 @@ extracted by Magic, the rest schematic).
      - ``check`` depends on ``layout`` and runs signoff on every configuration in signoff/. The
        layout fault rebuilds the GDS with ``build = "make layout"``.
      - CI on a clean clone; fault ``test_mux_output_via_missing`` caught by LVS
+   * - R20
+     - A model with one offset, slope and curvature against temperature and a code term misses
+       the transistor sensor by 6 to 8.6 mV at code 0111 (typical and fast, all 16 codes fitted
+       from 0 to 110 C). Compared at code 0000 alone it passes while about 6 mV (1.6 C) off near
+       the code that fast trims to.
+     - serious
+     - ``rtl/tcsr_model.sv`` keeps an offset, slope and curvature for each of the 16 taps (48
+       numbers a corner), fitted by the ``model`` bench from 0 to 110 C in 10 C steps; the bench
+       compares every code at every 5 C point, so the points between the fitted ones are checked
+       too.
+     - row ``model`` (``model.vtemp_err_mv``) at every corner, all 16 codes

@@ -40,15 +40,21 @@ def includes(header, netlist, work):
 CLOCK_AT = 2e-6
 
 
-def core_deck(header, netlist, work, clock_at=CLOCK_AT):
-    """The analog core with tied selects, the tester load on ATEST and one comparator clock edge."""
+def core_deck(header, netlist, work, clock_at=CLOCK_AT, drives=None):
+    """The analog core with tied selects, the tester load on ATEST and one comparator clock edge.
+
+    drives names selects whose tie source is a waveform instead (param: ngspice source text)."""
+    drives = drives or {}
+    unknown = set(drives) - {param for _, _, param in SELECTS}
+    if unknown:
+        raise ValueError(f"no select {sorted(unknown)}")
     lines = ["* analog core with tied selects"] + includes(header, netlist, work)
     lines += ["", "* SELECT DRIVERS",
               "* each tie source sits at VDD or 0; the benches move them with alter"]
     params = " ".join(f"{param}=0" for _, _, param in SELECTS)
     lines.append(f".param {params}")
     for true, comp, param in SELECTS:
-        lines.append(f"V{param} {param}_in 0 {{(1-{param})*vdd}}")
+        lines.append(f"V{param} {param}_in 0 {drives.get(param, f'{{(1-{param})*vdd}}')}")
         lines.append(f"X{param}a {param}_in 0 0 VDD VDD {true} sky130_fd_sc_hd__inv_1")
         lines.append(f"X{param}b {true} 0 0 VDD VDD {comp} sky130_fd_sc_hd__inv_1")
     lines += ["", "* SUPPLIES AND REFERENCE",
@@ -68,6 +74,12 @@ def core_deck(header, netlist, work, clock_at=CLOCK_AT):
               "", "XCORE " + CORE_PORTS.replace("VSS", "0") + " tcsr_core",
               ".end", ""]
     return "\n".join(lines)
+
+
+def select_step(at, rise=True, edge=1e-9):
+    """Tie-source waveform that moves a select at a time; the source drives its complement."""
+    before, after = ("{vdd}", "0") if rise else ("0", "{vdd}")
+    return f"pwl(0 {before} {at:g} {before} {at + edge:g} {after})"
 
 
 def write(path, text):

@@ -79,13 +79,14 @@ def comparator_hot(core, celsius, settle=3e-6):
     return level > 0.5 * core.vdd
 
 
-def trip_temperatures(core, code, span=25.0, tolerance=0.02):
+def trip_temperatures(core, code, span=25.0, tolerance=0.02, trips=None):
     """Each trip temperature at a code, with the buffer and monitor off."""
+    trips = trips or TRIP_INDEX
     core.set(p_aen=1, p_ben=0)
     core.select_monitor(-1)
     core.select_code(code)
     found = {}
-    for trip_c, index in TRIP_INDEX.items():
+    for trip_c, index in trips.items():
         core.select_reference(index)
         found[trip_c] = search.bisect(lambda t: comparator_hot(core, t), trip_c - span, trip_c + span,
                                       tolerance)
