@@ -78,13 +78,16 @@ Plan review
      - serious
      - START, EN and TM are synchronous to CLK and every bench drives them 100 ns after a rising
        edge; TM acts after two equal samples.
-     - logic bench ``seq_tb`` and flow slack, not built yet (pending)
+     - ``seq_tb`` (TM changes in a scan and while stepping, TM through 00 and 11 for one cycle),
+       row ``seq_bench``; ``seq_flow`` slack at slow and fast with a 5% derate, rows
+       ``flow_setup`` and ``flow_hold``; fault ``seq_tm_one_sample`` caught by ``seq_bench``
    * - R11
      - Power-up or EN low leaves a cold code with DONE, so the DRAM refreshes too slowly.
      - serious
      - TEMP resets to 11111 and DONE to 0; unused states decode to idle. The ``whole`` bench
        scans in all six bands, none of which gives 11111 but the hottest.
-     - ``whole``; reset test ``seq_reset`` and random start states come with ``seq_tb`` (pending)
+     - ``whole``; ``seq_tb`` (power-up with every flop unknown, EN low from eight random
+       states), rows ``seq_reset`` and ``seq_bench``
 
 Second review
 -------------
@@ -236,4 +239,5 @@ extracted by Magic, the rest schematic).
        numbers a corner), fitted by the ``model`` bench from 0 to 110 C in 10 C steps; the bench
        compares every code at every 5 C point, so the points between the fitted ones are checked
        too.
-     - row ``model`` (``model.vtemp_err_mv``) at every corner, all 16 codes
+     - row ``model`` (``model.vtemp_err_mv``) at every corner, all 16 codes: 0.71 to 1.03 mV
+       (``signoff run`` on 561c889, sensor extracted)

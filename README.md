@@ -26,8 +26,9 @@ CLK 1 MHz, START, EN -> seq (clock gate, wake, reference stepping, latching, tes
 
 ## Results
 
-Every figure below is from the `signoff run` of CI on commit 70ef98b (build/signoff/tcsr/report.json
-of that run). Every bench that contains the sensor, the trim mux or the test mux simulated their
+Every figure below is from `signoff run signoff/tcsr.toml` on a clean clone of 561c889
+(build/signoff/tcsr/report.json of that run), which gave the same figures as CI on 70ef98b on every
+row that both ran. Every bench that contains the sensor, the trim mux or the test mux simulated their
 netlists extracted from the layout; the other blocks are schematic. Each row shows its worst value
 and where it fell, and the range over the corners or samples the row covers. Limits are the
 specification's, except on the rows of our own: `level_*` (the 50 mV margins of the level table),
@@ -35,7 +36,10 @@ specification's, except on the rows of our own: `level_*` (the 50 mV margins of 
 resistors or nfet and pfet go separate ways), `supply_trip*` (the trip rows' limits, trimmed at
 1.8 V and measured at 1.62, 1.8 and 1.98 V), `trim_reach*` (1 where the trim search ends on code
 1000 or 0111) and `trim_margin` (codes left to the nearer end). The `crossing` rows run once at
-their own corners, and signoff labels them typical.
+their own corners, and signoff labels them typical. The `seq_tb` and `seq_flow` rows run once
+(the flow times its own slow and fast corners), and signoff labels them typical too. The `model`
+row compares the real-number model with the extracted sensor at every code. The datasheet is in
+`doc/datasheet.md`.
 
 | Row | Bench | Worst, where | Range | Limit | Status |
 |---|---|---|---|---|---|
@@ -58,12 +62,12 @@ their own corners, and signoff labels them typical.
 | `ldo_pm` | `ldo_loop` | 79.3926 deg at fast | 79.393 to 80.55 | at least 50 | met |
 | `buf_pm` | `buf_loop` | 67.1052 deg at slow | 67.105 to 68.478 | at least 50 | met |
 | `atest` | `atest` | -0.0210598 mV at fast | one corner | at least -2, at most 2 | met |
-| `model` | `model` | not built yet | | | open (pending) |
-| `seq_bench` | `seq_tb` | not built yet | | | open (pending) |
-| `seq_reset` | `seq_tb` | not built yet | | | open (pending) |
-| `flow_violations` | `seq_flow` | not built yet | | | open (pending) |
-| `flow_setup` | `seq_flow` | not built yet | | | open (pending) |
-| `flow_hold` | `seq_flow` | not built yet | | | open (pending) |
+| `model` | `model` | 1.033 mV at fast | 0.709 to 1.033 | at least -3, at most 3 | met |
+| `seq_bench` | `seq_tb` | 0 at typical | one run | at most 0 | met |
+| `seq_reset` | `seq_tb` | 0 at typical | one run | at most 0 | met |
+| `flow_violations` | `seq_flow` | 0 | one run | at most 0 | met |
+| `flow_setup` | `seq_flow` | 796.59 ns at slow | one run | at least 0 | met |
+| `flow_hold` | `seq_flow` | 0.2398 ns at fast | one run | at least 0 | met |
 | `level_triode` | `levels` | 1.2 mV at slow | 1.2 to 80.4 | at least 50 | open (pending) |
 | `level_saturation` | `levels` | 72.8 mV at slow | 72.8 to 104.3 | at least 50 | met |
 | `level_ladder_top` | `levels` | 117.9 mV at slow | 117.9 to 162.1 | at least 50 | met |
@@ -109,23 +113,41 @@ the IP is still schematic.
 Areas are `signoff run` figures of each cell's own configuration in CI on 70ef98b, where all
 three ended in SIGNOFF PASS.
 
+## Planted faults
+
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project. Its
+first lines say that it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `ldo_miller_to_ground` | the regulator's Miller capacitor tied to VSS | row `ldo_pm` |
+| `ref_ladder_section_short` | the 35 to 85 C section of the trip ladder typed 86.87 um for 186.87 um, which moves the model's reference ratios | row `trip85` |
+| `test_mux_output_via_missing` | the via from the third gate of the test mux to OUT left out of the layout | LVS of `test_mux` |
+| `seq_tm_one_sample` | the sequencer acts on TM after one sample instead of two | row `seq_bench` |
+
+The first, second and fourth were caught in `signoff run signoff/tcsr.toml` on 561c889, and the
+layout fault in CI on dd0bd26.
+
 ## Using it
 
 | Command | What it does |
 |---|---|
 | `make scan` | trims the analog core at 60 C, then scans the whole circuit once in each code band at typical; prints TEMP and the time from EN to DONE for each scan |
-| `make check` | builds everything, runs the unit tests and the RTL smoke test, then `signoff run` on every configuration in signoff/ and prints `signoff/pending` |
+| `make check` | builds everything, runs the unit tests, then `signoff run` on every configuration in signoff/ and prints `signoff/pending` |
 | `make layout` | draws the sensor, the trim mux and the test mux (GDS under build/gds, PNG beside each script) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`runs/crossings.toml`), once, outside CI |
 | `make seq`, `make seq-cosim` | gate netlist of the sequencer on kit cells, and its co-simulation view |
+| `make transfer` | fits the model at typical, slow and fast (`model` bench), trims it at 60 C and scans every 0.1 C from 0 to 110 C; writes `doc/trip_transfer.md` |
+| `make plots` | `make transfer`, then the datasheet plots `doc/vtemp.png` and `doc/trip_errors.png` (needs matplotlib) |
 
 `make check` is the test command of the project and of CI.
 
 ## Required tools
 
 ngspice 45 with its shared library and the XSPICE `d_cosim` model for Icarus, Icarus Verilog,
-Yosys with `read_slang`, Python 3 with pytest and the klayout module, Magic and Netgen (run by
-signoff), the sky130A kit under `$PDK_ROOT`, and `signoff`,
+Yosys with `read_slang`, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default
+/opt/orfs/flow), Python 3 with pytest and the klayout module (matplotlib for `make plots` only),
+Magic and Netgen (run by signoff), the sky130A kit under `$PDK_ROOT`, and `signoff`,
 the sign-off command installed on this machine. `signoff run` ends with one verdict line. Only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
@@ -170,10 +192,12 @@ same verdicts and rows.
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and `tcsr_top.spice` (top level, included by benches); `sensor.spice` is typed out by `sensor_netlist.py` |
-| `rtl/` | `seq.sv`, the sequencer |
+| `rtl/` | `seq.sv`, the sequencer, and `tcsr_model.sv`, the real-number model of the analog core |
 | `layout/` | klayout.db scripts of the drawn cells and a PNG of each |
 | `benches/` | ngspice decks and the Python command benches; `tcsrlib/` holds their measurement code |
 | `signoff/` | `tcsr.toml`, the locked `tcsr.limits.toml`, one configuration for each drawn cell, and `pending` |
 | `runs/` | configurations run outside CI (the crossings) |
-| `tests/` | unit tests of the measurement code, the RTL smoke test, planted faults |
-| `doc/` | design notes and the review table |
+| `flow/` | the stock OpenROAD flow for the sequencer: configuration, SDC and the `seq_flow` bench |
+| `scripts/` | netlist and co-simulation writers of the sequencer, the model's trip transfer, the datasheet plots and the area estimate |
+| `tests/` | unit tests of the measurement code, the model parameters that `seq_tb` reads (`cases/`), planted faults |
+| `doc/` | datasheet, design notes, the review table, the trip transfer from the model and the datasheet plots |

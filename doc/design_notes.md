@@ -285,6 +285,64 @@ The `slope`, trip rows and `atest` run on these extracted netlists. The layout f
 (`tests/faults/test_mux_output_via_missing.patch`) leaves out the via from the third gate of the
 test mux to OUT, and LVS of `test_mux` fails on it.
 
+## Real-number model
+
+`rtl/tcsr_model.sv` stands for the analog core in the logic benches and in records too long for
+transistors. It reads one parameter file a corner, written by the `model` bench from that corner's
+block simulations (sensor, trim mux and test mux extracted, the rest schematic):
+
+- VTEMP for each of the 16 taps as a quadratic about 60 C, fitted to the sensor from 0 to 110 C in
+  10 C steps (review R20: one code term left 6 to 8.6 mV at code 0111).
+- V_LTCSR as a quadratic in temperature, and each trip tap as a fixed share of it.
+- The comparator offset, read where the clocked comparator turns over at the 85 C trip (code 0000).
+- First-order settling of V_LTCSR and VTEMP after wake, of VREFSEL after a tap change and of ATEST
+  after a TM change, each time constant taken from a transient of the core so that the model
+  settles into the same band (0.5% for V_LTCSR, 1 mV for VTEMP, 0.5 mV for VREFSEL, 2 mV for
+  ATEST) at the same time.
+
+The bench then runs the model in Icarus and compares it with the transistors at every code and at
+every 5 C, so half the points were not in the fit. The `model` bench in `signoff run
+signoff/tcsr.toml` on a clean clone of 561c889:
+
+| Corner | Worst model error (mV) | Where | Comparator offset (mV) | Wake, transistors / model (us) |
+|---|---|---|---|---|
+| typical | +0.99 | code 0111, 0 C | 0.69 | 2.69 / 2.08 |
+| slow | +0.71 | code 1000, 110 C | 0.81 | 3.89 / 3.12 |
+| fast | +1.03 | code 0111, 0 C | 0.86 | 1.76 / 1.38 |
+
+The model settles VTEMP about 20% early after wake, because the sensor follows V_LTCSR with a lag
+that one time constant does not hold. The scan waits 32 us, so no decision sees either.
+
+`make transfer` fits the three corners again, trims each model at 60 C by the tester's procedure
+and scans every 0.1 C from 0 to 110 C (`doc/trip_transfer.md`). The trips after trim lie within
+-0.75 and +0.95 C at all three corners (model), against -0.82 to +0.78 C from the `trip` bench on
+the extracted sensor.
+
+## Sequencer bench and flow
+
+`seq_tb` runs rtl/seq.sv with the kit's clock-gate model around the typical model. It keeps its
+own expected state of the pins and checks every output on every falling clock edge, scans 0.3 C
+either side of each trip at three codes, and covers the START, EN and TM sequences of reviews R10
+and R11, six unused states and nine random or unknown start states. It replaced the RTL smoke
+test, whose checks it covers. In `signoff run` on a clean clone of 561c889 it made 63295 checks,
+none failed, and no output was unknown after reset.
+
+`flow/seq_flow.py` takes seq through the stock OpenROAD flow (sky130hd, CORNERS = slow fast) and
+times the routed design with its SPEF at each corner alone, with a 5% derate (`signoff run` on
+561c889):
+
+| Figure | Value |
+|---|---|
+| Cells (with port buffers and clock tree) | 241 |
+| Core area | 4144 um2 (die 68.9 x 68.9 um) |
+| Routing, antenna and unrouted-net violations | 0 |
+| Worst setup slack | 796.6 ns (slow) |
+| Worst hold slack | 0.24 ns (fast) |
+| EN recovery and removal slack | 849.1 ns and 49.6 ns |
+
+The slow view is ss at 1.60 V and -40 C, which is slower for these cells than ss at 100 C, and the
+fast view ff at 1.95 V and 100 C. The setup slack is set by the 200 ns output budget of the SDC.
+
 ## Design failures
 
 Each entry gives what failed, the cause and the fix, found in runs of the bench named in the entry
@@ -412,3 +470,22 @@ Magic's DRC.
 ### Standby
 - See the comparator above: the stretch row `standby` is met at 92.7 nA (fast, 110 C, EN low,
   schematic), and its entry left signoff/pending.
+
+### Model and logic benches
+- The first model read its parameter names with a `case` on a string, which Icarus compares by
+  width, so no name matched and every VTEMP came out as NaN. The model bench failed on the
+  garbled lines as it should. The names now go through `if` and `==`.
+- The first wake transient of the model bench kept the comparator clock of the core deck, and its
+  kickback every 20 us read as 48 us of settling. The transients now keep the clock low.
+- The first fit of the sensor's settling came out at 6.9 us for the same reason. With the clock
+  quiet it is 0.13 to 0.26 us.
+- In `seq_tb` two START pulses called back to back held START high across both, so one rise was
+  seen. A cycle now separates them.
+- The `seq_tb` wrapper first ran vvp from the run folder with a relative path to its compiled
+  file, and vvp exited 255. The wrapper failed on it, and the path is now absolute.
+- EN set to 0 in its declaration never resets the flops in Icarus, because the clear acts on the
+  falling edge of EN. The bench drives EN from unknown to 0, as a power-up does.
+- The first STA script of the flow took the result of `all_registers -async_pins` through
+  `get_pins`, which stopped with STA-0100. The first SDC left TRIM without an input delay, so
+  TSEL and TSELB were unconstrained. TRIM now has an input delay of 0, and `check_setup` is clean.
+
