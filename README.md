@@ -125,8 +125,7 @@ first lines say that it is a deliberate test bug.
 | `test_mux_output_via_missing` | the via from the third gate of the test mux to OUT left out of the layout | LVS of `test_mux` |
 | `seq_tm_one_sample` | the sequencer acts on TM after one sample instead of two | row `seq_bench` |
 
-The first, second and fourth were caught in `signoff run signoff/tcsr.toml` on 561c889, and the
-layout fault in CI on dd0bd26.
+All four were caught in CI on a clean clone of 687c1cc.
 
 ## Using it
 
@@ -185,7 +184,10 @@ verdict and rows. On 70ef98b, with the three cells drawn and signoff run on ever
 configuration in signoff/, it took 940 s. `tcsr` ended SIGNOFF OPEN with 33 of 48 rows met and
 every failure on the pending list, and `sensor`, `trim_mux` and `test_mux` ended SIGNOFF PASS. On 124f5a2,
 which changes only comments, documents and one reason string after 70ef98b, it took 990 s with the
-same verdicts and rows.
+same verdicts and rows. On dd0bd26 it took 1086 s with the same verdicts and rows. On 687c1cc,
+with the model, `seq_tb`, `seq_flow` and two more planted faults, it took 1317 s. `tcsr` ended
+SIGNOFF OPEN with 39 of 48 rows met, every failure on the pending list and its 3 faults caught,
+and `sensor`, `trim_mux` and `test_mux` ended SIGNOFF PASS.
 
 ## Layout of the repository
 

@@ -41,12 +41,12 @@ sees CLK between scans.
 | VDD, VSS | supply | 1.62 to 1.98 V, shared by the analog blocks and the logic |
 | VREF | in | 0.6 V reference from the system |
 | CLK | in | 1 MHz, free-running |
-| EN | in | synchronous to CLK. Low turns every block off and resets the sequencer (TEMP = 11111, DONE = 0); it must be low while VDD ramps |
+| EN | in | synchronous to CLK. Low turns every block off and resets the sequencer (TEMP = 11111, DONE = 0). It must be low while VDD ramps |
 | START | in | synchronous to CLK, high for at least one rising edge. One scan a rising START |
 | TRIM[3:0] | in | fuse word, two's complement offset, 0000 untrimmed |
 | TM[1:0] | in | synchronous to CLK, test mode (see Test modes) |
 | TEMP[4:0] | out | bit i is 1 above trip i (10, 35, 85, 95, 105 C), so 00000 is below 10 C and 11111 above 105 C. Reads 11111 after reset |
-| DONE | out | high while TEMP holds a finished scan; low from START, test-mode entry or EN low |
+| DONE | out | high while TEMP holds a finished scan, low from START, test-mode entry or EN low |
 | ATEST | analog | test buffer output behind a 1 kohm poly resistor and a grounded-gate clamp |
 
 ## Operating conditions
@@ -102,8 +102,8 @@ resistors and capacitors low).
 | Model against transistors, VTEMP | 16 codes, 0 to 110 C | 0.71 to 1.03 mV | ±3 mV | model and extracted sensor, `model` |
 
 The design budget of the analog blocks is about 15 uA for the 75 us of a scan, and the test
-buffer adds about 10 uA while TM is not 00. The comparator offset is systematic only; its mismatch is part of the 30
-samples above.
+buffer adds about 10 uA while TM is not 00. The comparator offset is the systematic part only,
+and its mismatch is part of the 30 samples above.
 
 ![VTEMP against temperature at code 0000, extracted sensor and model](vtemp.png)
 
