@@ -5,7 +5,6 @@
 module model_transfer;
 
   localparam int Period = 1000;
-  localparam real BowFraction = -0.01193;  // the tester's target, as the trip bench uses it
   localparam int ReadWait = 200;           // us after a TM or TRIM change, as the tester waits
 
   logic       CLK = 1'b0;
@@ -49,10 +48,12 @@ module model_transfer;
   endtask
 
   // TESTER TRIM
-  real v35, v85, target, reading, best_distance;
+  real v35, v85, target, reading, best_distance, bow_fraction;
   logic [3:0] best;
 
   task automatic tester_trim();
+    // the target's fixed fraction comes from the trip bench's code, so both trim alike
+    if (!$value$plusargs("bow=%f", bow_fraction)) $fatal(1, "model_transfer: no +bow=FRACTION");
     temp_c = 60.0;
     set_mode(2'b11);
     pulse_start();
@@ -61,7 +62,7 @@ module model_transfer;
     pulse_start();
     cycles(ReadWait);
     v85 = ATEST;
-    target = 0.5 * (v35 + v85) + BowFraction * (v35 - v85);
+    target = 0.5 * (v35 + v85) + bow_fraction * (v35 - v85);
 
     set_mode(2'b01);
     best_distance = 1e9;

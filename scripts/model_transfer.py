@@ -7,7 +7,7 @@ import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from tcsrlib import transfer  # noqa: E402
+from tcsrlib import transfer, trim  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 SC_VERILOG = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
@@ -15,8 +15,8 @@ CORNERS = ("typical", "slow", "fast")
 
 
 def simulate(vvp, fit_path, log_path):
-    result = subprocess.run(["vvp", "-N", vvp, f"+fit={fit_path}"], capture_output=True, text=True,
-                            timeout=1800)
+    result = subprocess.run(["vvp", "-N", vvp, f"+fit={fit_path}", f"+bow={trim.BOW_FRACTION!r}"],
+                            capture_output=True, text=True, timeout=1800)
     with open(log_path, "w") as log:
         log.write(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:

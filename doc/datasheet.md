@@ -113,8 +113,8 @@ the lines the model fitted to it, from the `model` bench in `make transfer` on 5
 ![Trip errors after trim, model](trip_errors.png)
 
 Trip errors after the 60 C trim at the three corners, from the model's scan every 0.1 C
-(`make transfer` on 561c889, `doc/trip_transfer.md`). The extracted `trip` bench above gives the
-same spread within 0.2 C.
+(`make transfer`, `doc/trip_transfer.md`). The model's trips lie within 0.4 C of those of the
+extracted `trip` bench above at every trip and corner (0.37 C at the 35 C trip, slow).
 
 ## Trim procedure
 

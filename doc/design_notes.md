@@ -475,6 +475,10 @@ Magic's DRC.
 - The first model read its parameter names with a `case` on a string, which Icarus compares by
   width, so no name matched and every VTEMP came out as NaN. The model bench failed on the
   garbled lines as it should. The names now go through `if` and `==`.
+- In that run vvp printed "VVP ERROR" for every name and still exited 0, so only the NaN lines
+  stopped the bench. The model bench now also fails on any FATAL or ERROR line of the run.
+- The transfer bench first carried its own copy of the tester's bow fraction, which could drift
+  from the trip bench's. It now takes the value from the trip bench's code as a plusarg.
 - The first wake transient of the model bench kept the comparator clock of the core deck, and its
   kickback every 20 us read as 48 us of settling. The transients now keep the clock low.
 - The first fit of the sensor's settling came out at 6.9 us for the same reason. With the clock
