@@ -109,7 +109,7 @@ module tcsr_model (
   // First-order steps at a fixed interval; each node moves toward its target by the exact
   // exponential share of the step.
   real v_ltcsr = 0.0, vtemp = 0.0, vrefsel = 0.0;
-  real v_target, t_target, r_target, a_target, node;
+  real v_target, t_target, r_target, node;
 
   function automatic real settle(input real now, input real goal, input real tau);
     return goal + (now - goal) * $exp(-Step * 1e-9 / tau);
@@ -140,7 +140,7 @@ module tcsr_model (
   end
 
   // COMPARATOR
-  // Decides on the rising clock and holds; EN low clears the hold latch.
+  // Decides on the rising clock and holds until AEN falls, which clears the hold latch.
   always @(posedge CLKC or posedge AENB)
     if (AENB === 1'b1) CMP <= 1'b0;
     else if (!selects_ok) CMP <= 1'bx;

@@ -108,7 +108,7 @@ and its mismatch is part of the 30 samples above.
 ![VTEMP against temperature at code 0000, extracted sensor and model](vtemp.png)
 
 VTEMP at code 0000 over 0 to 110 C at the three corners. The points are the extracted sensor and
-the lines the model fitted to it, from the `model` bench in `make transfer` on 561c889.
+the lines the model fitted to it, from the `model` bench in `make transfer` on a3c64ff.
 
 ![Trip errors after trim, model](trip_errors.png)
 
@@ -132,7 +132,7 @@ buffer, so its offset cancels.
    and return TM to 00.
 
 One trim step moves VTEMP at 60 C by 3.6 to 5.1 mV (1.0 to 1.4 C), smallest at the top codes
-(model readings at typical, `make transfer` on 561c889). The typical part trims to 1100, and
+(model readings at typical, `make transfer` on a3c64ff). The typical part trims to 1100, and
 the slow and fast corners to 1011 and 0100, which leaves three codes at either end for mismatch.
 
 ## Test modes
