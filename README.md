@@ -187,7 +187,8 @@ which changes only comments, documents and one reason string after 70ef98b, it t
 same verdicts and rows. On dd0bd26 it took 1086 s with the same verdicts and rows. On 687c1cc,
 with the model, `seq_tb`, `seq_flow` and two more planted faults, it took 1317 s. `tcsr` ended
 SIGNOFF OPEN with 39 of 48 rows met, every failure on the pending list and its 3 faults caught,
-and `sensor`, `trim_mux` and `test_mux` ended SIGNOFF PASS.
+and `sensor`, `trim_mux` and `test_mux` ended SIGNOFF PASS. On bab363e, after the review fixes,
+it took 1281 s with the same verdicts and rows and all four faults caught.
 
 ## Layout of the repository
 

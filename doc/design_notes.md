@@ -485,6 +485,8 @@ Magic's DRC.
   quiet it is 0.13 to 0.26 us.
 - In `seq_tb` two START pulses called back to back held START high across both, so one rise was
   seen. A cycle now separates them.
+- The DONE count of `seq_tb` first included a DONE that the bench forces for one unused-state
+  case, so a scan seemed to finish twice. The count is now taken after that case.
 - The `seq_tb` wrapper first ran vvp from the run folder with a relative path to its compiled
   file, and vvp exited 255. The wrapper failed on it, and the path is now absolute.
 - EN set to 0 in its declaration never resets the flops in Icarus, because the clear acts on the
