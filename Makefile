@@ -9,9 +9,9 @@ SC_HD_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.
 
 SEQ_BUILD := $(BUILD)/seq
 
-.PHONY: all seq seq-cosim layout unit test scan crossings transfer plots check clean
+.PHONY: all seq seq-cosim seq-params seq-routed layout unit test scan crossings transfer plots check clean
 
-all: seq seq-cosim
+all: seq seq-cosim seq-params seq-routed
 
 # SEQUENCER GATE NETLIST
 seq: $(SEQ_BUILD)/seq.spice
@@ -36,6 +36,37 @@ $(SEQ_BUILD)/seq_cosim.vvp: benches/cosim/seq_cosim.v rtl/seq.sv
 $(SEQ_BUILD)/seq_cosim.spice: $(SEQ_BUILD)/seq_cosim.vvp scripts/seq_cosim_spice.py
 	python3 scripts/seq_cosim_spice.py $< $@
 
+# ROUTED SEQUENCER
+# the stock flow's routed netlist, with its clock tree and hold buffers, for the gate-level benches
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := $(BUILD)/flow
+ROUTED_V  := $(FLOW_WORK)/results/sky130hd/seq/base/6_final.v
+
+seq-routed: $(SEQ_BUILD)/seq_routed.spice
+
+$(ROUTED_V): rtl/seq.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/tie_padding.tcl
+	mkdir -p $(FLOW_WORK)
+	FLOW_HOME=$(FLOW_HOME) TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) \
+		WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=2 finish > $(FLOW_WORK)/flow.log 2>&1 \
+		|| { tail -40 $(FLOW_WORK)/flow.log; exit 1; }
+
+$(SEQ_BUILD)/seq_routed.spice: $(ROUTED_V) $(SEQ_BUILD)/seq.spice scripts/seq_spice.py
+	yosys -q -p "read_liberty -lib $(SC_HD_LIB); read_verilog $(ROUTED_V); hierarchy -top seq; \
+		write_json $(SEQ_BUILD)/seq_routed.json"
+	python3 scripts/seq_spice.py $(SEQ_BUILD)/seq_routed.json $(SC_HD_SPICE) $@ \
+		--source "the routed netlist of rtl/seq.sv" --ports-from $(SEQ_BUILD)/seq.spice
+
+# SEQUENCER LENGTHS
+# the wake and slot lengths of rtl/seq.sv, for the benches that count the cycles of a scan
+seq-params: $(SEQ_BUILD)/seq_params.spice
+
+$(SEQ_BUILD)/seq_params.spice: scripts/seq_params.sv rtl/seq.sv
+	mkdir -p $(SEQ_BUILD)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s seq_params -o $(SEQ_BUILD)/seq_params.vvp $^ $(SC_HD_VERILOG)
+	vvp -n $(SEQ_BUILD)/seq_params.vvp > $@.tmp
+	grep -q '^\.param seq_wake_cycles=[0-9]* seq_slot_cycles=[0-9]*$$' $@.tmp
+	mv $@.tmp $@
+
 # DRAWN CORE
 # klayout.db scripts; the GDS stays under build/, the small PNG beside its script is committed
 DRAWN := sensor trim_mux test_mux
@@ -54,7 +85,7 @@ unit:
 
 test: unit
 
-scan: all
+scan: all layout
 	signoff sim signoff/tcsr.toml whole --corner typical
 
 # each block's shortest bench at the crossings of the specification's ranges, once, outside CI

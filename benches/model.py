@@ -15,6 +15,7 @@ FIT_TEMPS = tuple(range(0, 111, 10))  # the 5 C points between stay out of the f
 WAKE_AT = 2e-6
 SWITCH_AT = 5e-6
 QUIET_CLOCK = 1.0  # the comparator's kickback would read as settling
+WAKE_BAND = 0.5e-3  # V, the comparator's settling band
 
 
 def sweep_codes(core):
@@ -67,19 +68,27 @@ def transient(session, work, name, drives, settings, stop, step="20n"):
 
 
 def settling(session, work):
-    """Time constants of the regulator, the sensor, the reference mux and the test buffer."""
+    """Wake delay and the time constants of the regulator, sensor, reference mux and test buffer."""
     codes = {f"p_t{bit}": level for bit, level in enumerate(trim.select_bits(0))}
 
     # WAKE
     wave = transient(session, work, "wake", {"p_aen": decks.select_step(WAKE_AT)},
                      dict(codes, p_ben=0, p_r4=1), 60e-6)
-    vlt_final = wave["v(xcore.vlt)"][-1]
-    vtemp_final = wave["v(xcore.vtemp)"][-1]
-    vlt_settle = modelfit.settle_time(wave["time"], wave["v(xcore.vlt)"], 0.005 * vlt_final, WAKE_AT)
-    vtemp_settle = modelfit.settle_time(wave["time"], wave["v(xcore.vtemp)"], 1e-3, WAKE_AT)
-    tau_regulator = modelfit.time_constant(vlt_settle, vlt_final, 0.005 * vlt_final)
-    tau_sensor = modelfit.time_constant(max(vtemp_settle - vlt_settle, 0.1 * vtemp_settle),
-                                        vtemp_final, 1e-3)
+    with open(os.path.join(work, "wake.csv"), "w") as csv:
+        csv.write("time_s,vlt_v,vtemp_v,vrefsel_v\n")
+        csv.writelines(f"{time:.6e},{vlt:.6f},{vtemp:.6f},{vrefsel:.6f}\n"
+                       for time, vlt, vtemp, vrefsel in zip(wave["time"], wave["v(xcore.vlt)"],
+                                                            wave["v(xcore.vtemp)"],
+                                                            wave["v(xcore.vrefsel)"]))
+    wake_delay, tau_regulator = modelfit.delayed_rise(wave["time"], wave["v(xcore.vlt)"], WAKE_AT,
+                                                      WAKE_BAND)
+    vlt_settle = modelfit.band_entry(wave["time"], wave["v(xcore.vlt)"], WAKE_BAND, WAKE_AT)
+    vtemp_settle = modelfit.band_entry(wave["time"], wave["v(xcore.vtemp)"], WAKE_BAND, WAKE_AT)
+    vrefsel_settle = modelfit.band_entry(wave["time"], wave["v(xcore.vrefsel)"], WAKE_BAND, WAKE_AT)
+
+    # The model's VTEMP starts from 0 at wake, so its step is the whole final value.
+    tau_sensor = modelfit.follower_time_constant(vtemp_settle, wake_delay, tau_regulator,
+                                                 wave["v(xcore.vtemp)"][-1], WAKE_BAND)
 
     # REFERENCE STEP
     wave = transient(session, work, "reference",
@@ -103,20 +112,21 @@ def settling(session, work):
     tau_buffer = modelfit.time_constant(
         modelfit.settle_time(wave["time"], atest, 2e-3, SWITCH_AT), step, 2e-3)
 
-    return {"tau_regulator": tau_regulator, "tau_sensor": tau_sensor,
+    return {"wake_delay": wake_delay, "tau_regulator": tau_regulator, "tau_sensor": tau_sensor,
             "tau_reference": tau_reference, "tau_buffer": tau_buffer,
             "buffer_offset": sum(offsets) / 2}, {"vlt_us": 1e6 * vlt_settle,
-                                                 "vtemp_us": 1e6 * vtemp_settle}
+                                                 "vtemp_us": 1e6 * vtemp_settle,
+                                                 "vrefsel_us": 1e6 * vrefsel_settle}
 
 
-def run_model(work, fit_path):
+def run_model(work, fit_path, wake_temp):
     """The model bench of rtl/tcsr_model.sv in Icarus; its output text."""
     vvp = os.path.join(work, "model_tb.vvp")
     subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", vvp,
                     os.path.join(ROOT, "benches", "model_tb.sv"),
                     os.path.join(ROOT, "rtl", "tcsr_model.sv")], check=True)
-    result = subprocess.run(["vvp", "-N", vvp, f"+fit={fit_path}"], capture_output=True, text=True,
-                            timeout=600)
+    result = subprocess.run(["vvp", "-N", vvp, f"+fit={fit_path}", f"+wake_temp={wake_temp}"],
+                            capture_output=True, text=True, timeout=600)
     with open(os.path.join(work, "model_tb.log"), "w") as log:
         log.write(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"FATAL|ERROR", result.stdout + result.stderr):
@@ -155,8 +165,9 @@ def main():
     fit_path = modelfit.write_fit(os.path.join(work, "model_fit.txt"), params, [note])
 
     # MODEL AGAINST TRANSISTORS
-    output = run_model(work, fit_path)
+    output = run_model(work, fit_path, float(env["SIGNOFF_TEMP"]))
     model = modelfit.read_model_output(output)
+    model_wake = modelfit.read_model_wake(output)
     error, (tap, celsius) = modelfit.worst_error(model, vtemp)
     with open(os.path.join(work, "sweep.csv"), "w") as csv:
         csv.write("code,temp_c,transistor_v,model_v\n")
@@ -171,12 +182,14 @@ def main():
     print(f"comparator_offset_mv = {1e3 * offset:.3f}")
     print(f"comparator_turnover_c = {turnover:.3f}")
     print(f"slope_code0_mv_per_c = {1e3 * params['slope'][8]:.4f}")
-    print(f"wake_vlt_us = {wake['vlt_us']:.3f}")
-    print(f"wake_vtemp_us = {wake['vtemp_us']:.3f}")
-    for line in output.splitlines():
-        if line.startswith("wake_"):
-            print("model_" + line)
-    for name in ("tau_regulator", "tau_sensor", "tau_reference", "tau_buffer"):
+    for node in modelfit.WAKE_NODES:
+        print(f"wake_{node}_us = {wake[node + '_us']:.3f}")
+        print(f"model_wake_{node}_us = {model_wake[node + '_us']:.3f}")
+    print(f"wake_early_us = {modelfit.wake_early(model_wake, wake):.3f}")
+
+    # the 105 C tap through the reference mux, whose time constant comes from a tap change
+    print(f"wake_vrefsel_early_us = {model_wake['vrefsel_us'] - wake['vrefsel_us']:.3f}")
+    for name in ("wake_delay", "tau_regulator", "tau_sensor", "tau_reference", "tau_buffer"):
         print(f"{name}_us = {1e6 * params[name]:.4f}")
     print(f"buffer_offset_mv = {1e3 * params['buffer_offset']:.3f}")
 

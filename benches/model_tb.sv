@@ -20,28 +20,44 @@ module model_tb;
       .CLKC(CLKC), .CMP(CMP), .ATEST(ATEST)
   );
 
-  real final_vlt, final_vtemp, enabled_at, vlt_settled, vtemp_settled;
+  localparam real Band = 0.5e-3;  // V, the comparator's settling band
+
+  real final_vlt, final_vtemp, final_vrefsel, enabled_at;
+  real vlt_settled, vtemp_settled, vrefsel_settled;
+
+  function automatic bit within_band(input real value, input real goal);
+    return value - goal < Band && goal - value < Band;
+  endfunction
 
   initial begin
     // WAKE
-    // the band is the wake bench's: V_LTCSR within 0.5 %, VTEMP within 1 mV
+    // at the corner's own temperature, as the transistor wake of the model bench
+    if (!$value$plusargs("wake_temp=%f", temp_c)) $fatal(1, "model_tb: no +wake_temp=CELSIUS");
     #2000;
     AEN = 1'b1;
     enabled_at = $realtime;
     final_vlt = dut.regulator_out(temp_c);
     final_vtemp = dut.sensor_out(TSEL, temp_c);
+    final_vrefsel = dut.ratio[4] * final_vlt;  // the 105 C tap, RSEL 10000
     vlt_settled = -1;
     vtemp_settled = -1;
+    vrefsel_settled = -1;
+    // samples fall halfway between the model's 20 ns steps, so none races an update
+    #10;
     while ($realtime - enabled_at < 100000.0) begin
       #20;
-      if (vlt_settled < 0 && (dut.v_ltcsr - final_vlt) < 0.005 * final_vlt
-          && (final_vlt - dut.v_ltcsr) < 0.005 * final_vlt)
-        vlt_settled = $realtime - enabled_at;
-      if (vtemp_settled < 0 && (dut.vtemp - final_vtemp) < 1e-3 && (final_vtemp - dut.vtemp) < 1e-3)
-        vtemp_settled = $realtime - enabled_at;
+      if (!within_band(dut.v_ltcsr, final_vlt)) vlt_settled = -1;
+      else if (vlt_settled < 0) vlt_settled = $realtime - 10 - enabled_at;
+      if (!within_band(dut.vtemp, final_vtemp)) vtemp_settled = -1;
+      else if (vtemp_settled < 0) vtemp_settled = $realtime - 10 - enabled_at;
+      if (!within_band(dut.vrefsel, final_vrefsel)) vrefsel_settled = -1;
+      else if (vrefsel_settled < 0) vrefsel_settled = $realtime - 10 - enabled_at;
     end
+    if (vlt_settled < 0 || vtemp_settled < 0 || vrefsel_settled < 0)
+      $fatal(1, "model_tb: no settling after wake");
     $display("wake_vlt_us = %.4f", vlt_settled * 1e-3);
     $display("wake_vtemp_us = %.4f", vtemp_settled * 1e-3);
+    $display("wake_vrefsel_us = %.4f", vrefsel_settled * 1e-3);
 
     // SWEEP
     for (int tap = 0; tap < 16; tap++) begin

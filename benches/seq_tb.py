@@ -5,6 +5,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from tcsrlib import seqparams  # noqa: E402
+
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 SOURCES = ("benches/seq_tb.sv", "rtl/seq.sv", "rtl/tcsr_model.sv")
 FIT = "tests/cases/model_fit_typical.txt"
@@ -58,7 +61,13 @@ def run(work):
             raise BenchError(f"missing {path}")
 
     # COMPILE
+    # the bench expects the wake and slot lengths that the sequencer itself declares
+    try:
+        wake, slot = seqparams.lengths()
+    except ValueError as error:
+        raise BenchError(str(error)) from error
     compile_command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "seq_tb",
+                       f"-Pseq_tb.WakeEdges={wake}", f"-Pseq_tb.SlotEdges={slot}",
                        "-o", vvp] + [os.path.join(ROOT, source) for source in SOURCES] + models
     result = subprocess.run(compile_command, capture_output=True, text=True, timeout=TIMEOUT)
     with open(os.path.join(work, "seq_tb_compile.log"), "w") as log:

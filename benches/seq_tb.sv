@@ -2,12 +2,14 @@
 
 `timescale 1ns / 1ps
 
-module seq_tb;
+module seq_tb #(
+    parameter int WakeEdges = 32,  // the wrapper passes the sequencer's own lengths
+    parameter int SlotEdges = 8
+);
 
   localparam int  Period     = 1000;
-  localparam int  WakeEdges  = 32;
-  localparam int  SlotEdges  = 8;
   localparam int  ScanEdges  = WakeEdges + 5 * SlotEdges;
+  localparam int  WakeInside = 2 * WakeEdges / 3;  // an edge well inside the wake
   localparam real Margin     = 0.3;      // C either side of a trip
   localparam real SlotMargin = 2.0;      // C either side of a trip, temperature set per slot
   localparam real AtestLimit = 0.5e-3;   // V
@@ -500,7 +502,7 @@ module seq_tb;
       2: begin force dut.trip = 3'd7; #10 release dut.trip; end
       3: begin force dut.done_q = 1'b1; #10 release dut.done_q; end
       4: begin force dut.trip = 3'd2; #10 release dut.trip; end
-      default: begin force dut.cycle = 5'b01011; #10 release dut.cycle; end
+      default: begin force dut.cycle = '1; #10 release dut.cycle; end
     endcase
     rises = done_rises;
     cycles(1);
@@ -634,11 +636,11 @@ module seq_tb;
     fork
       scan(trips[0] + Margin, "scan with three more STARTs");
       begin
-        cycles(21);
+        cycles(WakeInside);
         pulse_start();
-        cycles(30);
+        cycles(WakeEdges + 2 * SlotEdges + 3 - WakeInside);
         pulse_start();
-        cycles(18);
+        cycles(3 * SlotEdges - 6);
         pulse_start();
       end
     join
@@ -654,9 +656,9 @@ module seq_tb;
 
     // EN LOW
     phase = "EN low in a scan";
-    en_low_in_scan(20, "EN low in the wake");
-    en_low_in_scan(45, "EN low in the slot of trip 3");
-    en_low_in_scan(39, "EN low while CLKC is high");
+    en_low_in_scan(WakeInside, "EN low in the wake");
+    en_low_in_scan(WakeEdges + SlotEdges + SlotEdges / 2 + 1, "EN low in the slot of trip 3");
+    en_low_in_scan(WakeEdges + SlotEdges - 1, "EN low while CLKC is high");
 
     // TEST MODE
     phase = "test mode";
@@ -664,7 +666,7 @@ module seq_tb;
     rises = done_rises;
     temp_before = TEMP;
     pulse_start();
-    cycles(40);
+    cycles(WakeEdges + SlotEdges);
     TM = 2'b01;
     cycles(1);
     check(BEN === 1'b0 && AEN === 1'b1 && RSEL === 5'b01000,
@@ -828,12 +830,12 @@ module seq_tb;
 
     // UNUSED STATES
     phase = "unused states";
-    unused_state(0, 45, "trip 5 in a slot");
-    unused_state(1, 50, "trip 6 in a slot");
-    unused_state(2, 10, "trip 7 in the wake");
-    unused_state(3, 50, "DONE set in a slot");
-    unused_state(4, 10, "trip 2 in the wake");
-    unused_state(5, 50, "cycle 01011 in a slot");
+    unused_state(0, WakeEdges + SlotEdges + 5, "trip 5 in a slot");
+    unused_state(1, WakeEdges + 2 * SlotEdges + 2, "trip 6 in a slot");
+    unused_state(2, WakeEdges / 3, "trip 7 in the wake");
+    unused_state(3, WakeEdges + 2 * SlotEdges + 2, "DONE set in a slot");
+    unused_state(4, WakeEdges / 3, "trip 2 in the wake");
+    unused_state(5, WakeEdges + 2 * SlotEdges + 2, "cycle all ones in a slot");
 
     // RESET TEST
     // Flops are forced to random or unknown values with EN high, then EN falls. Odd seeds

@@ -6,33 +6,77 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from tcsrlib import codes, corner, decks, trim, trimsearch  # noqa: E402
-from tcsrlib.ngspice import Session, run_batch  # noqa: E402
+from tcsrlib.ngspice import SimulationError, run_batch  # noqa: E402
 
 WORKERS = 3
 
+# the scan whose START rises with EN, at a code with both ones and zeros
+START_WITH_EN = 60.0
 
-def read_columns(path):
-    rows = []
-    for line in open(path):
-        fields = line.split()
-        if fields:
-            rows.append([float(field) for field in fields])
-    if len(rows) < 10 or any(len(row) != 8 for row in rows):
-        raise RuntimeError(f"{path}: expected time and seven columns")
-    return [list(column) for column in zip(*rows)]
+# pin levels of a reset chip (True is high), held from time 0 until START
+RESET_LEVELS = {**{f"v(TEMP_{bit})": True for bit in range(5)},
+                "v(DONE)": False, "v(xdut.aen)": False, "v(xdut.aenb)": True}
 
 
-def scan(work, header_text, netlist, trim_levels, celsius, vdd):
+def read_columns(path, names):
+    """Columns of a wrdata file written with wr_vecnames, by name, time first."""
+    lines = [line.split() for line in open(path) if line.strip()]
+    if not lines or [name.lower() for name in lines[0]] != ["time"] + [name.lower() for name in names]:
+        raise RuntimeError(f"{path}: header is not time and {' '.join(names)}")
+    try:
+        rows = [[float(field) for field in fields] for fields in lines[1:]]
+    except ValueError as error:
+        raise RuntimeError(f"{path}: {error}") from None
+    if len(rows) < 10 or any(len(row) != len(names) + 1 for row in rows):
+        raise RuntimeError(f"{path}: expected time and {len(names)} columns in every row")
+    columns = [list(column) for column in zip(*rows)]
+    return dict(zip(["time"] + list(names), columns))
+
+
+def scan(work, header_text, netlist, trim_levels, celsius, vdd, start_rise):
     folder = os.path.join(work, f"scan_{celsius:g}c")
     os.makedirs(folder, exist_ok=True)
     header = decks.write(os.path.join(folder, "header.spice"), decks.header_at(header_text, celsius))
-    deck = decks.write(os.path.join(folder, "scan.sp"), decks.scan_deck(header, netlist, trim_levels))
+    deck = decks.write(os.path.join(folder, "scan.sp"),
+                       decks.scan_deck(header, netlist, trim_levels, start_rise=start_rise))
     decks.copy_cosim(folder)
     run_batch(deck, os.path.join(folder, "scan.log"))
-    time, enable, done, *bits = read_columns(os.path.join(folder, "scan.txt"))
-    done_at = codes.first_rise(time, done, 0.5 * vdd, after=decks.EN_RISE)
-    code = codes.code_from_levels([bit[-1] for bit in bits], vdd)
-    return code, done_at
+    columns = read_columns(os.path.join(folder, "scan.txt"), decks.SCAN_COLUMNS)
+    time = columns["time"]
+
+    # EDGES AT THE PINS
+    en_at = codes.first_rise(time, columns["v(EN)"], 0.5 * vdd)
+    start_at = codes.first_rise(time, columns["v(START)"], 0.5 * vdd)
+    if en_at is None or start_at is None:
+        raise SimulationError(f"scan at {celsius:g} C: EN or START never rose at its pin")
+    done_at = codes.first_rise(time, columns["v(DONE)"], 0.5 * vdd, after=start_at)
+
+    # STATE AND CURRENT BEFORE START
+    reset_wrong = codes.wrong_levels(time, {name: columns[name] for name in RESET_LEVELS},
+                                     RESET_LEVELS, vdd, 0.0, start_rise)
+    idle_na = codes.supply_na(time, columns["i(VVDD)"], decks.IDLE_FROM, decks.IDLE_TO)
+
+    code = codes.code_from_levels([columns[f"v(TEMP_{bit})"][-1] for bit in range(5)], vdd)
+    return {"code": code, "en_at": en_at, "done_at": done_at, "reset_wrong": reset_wrong,
+            "idle_na": idle_na}
+
+
+def summary(results):
+    """Figures over the scans; results maps each temperature to what scan returned."""
+    if not results:
+        raise ValueError("no scan")
+    wrong, longest, reset_errors = 0, 0.0, 0
+    for celsius, result in results.items():
+        reset_errors += len(result["reset_wrong"])
+        if result["done_at"] is None:
+            # DONE never rose: count it wrong and take the whole run as its time
+            wrong += 1
+            longest = max(longest, decks.SCAN_STOP - result["en_at"])
+        else:
+            wrong += int(result["code"] != codes.expected_code(celsius))
+            longest = max(longest, result["done_at"] - result["en_at"])
+    return {"wrong_codes": wrong, "done_us": 1e6 * longest, "reset_errors": reset_errors,
+            "en_low_na": max(result["idle_na"] for result in results.values())}
 
 
 def main():
@@ -41,36 +85,35 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
 
     # TRIM ON THE ANALOG CORE
-    session = Session(os.path.join(work, "ngspice.log"))
-    session.load(decks.write(os.path.join(work, "core.sp"),
-                             decks.core_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], work)))
-    code, _ = trimsearch.tester_trim(trimsearch.Core(session, vdd))
+    code = trimsearch.corner_code(env, work)
     print(f"trim_code = {code}")
 
     # ONE SCAN A BAND
     header_text = open(env["SIGNOFF_HEADER"]).read()
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         jobs = {celsius: pool.submit(scan, work, header_text, env["SIGNOFF_NETLIST"],
-                                     trim.trim_bits(code), celsius, vdd)
+                                     trim.trim_bits(code), celsius, vdd,
+                                     decks.EN_RISE if celsius == START_WITH_EN else decks.START_RISE)
                 for celsius in codes.BAND_TEMPERATURES}
         results = {celsius: job.result() for celsius, job in jobs.items()}
 
-    wrong, longest = 0, 0.0
-    for celsius, (found, done_at) in results.items():
-        expected = codes.expected_code(celsius)
-        print(f"code_{celsius:g}c = {found}")
-        if done_at is None:
-            # DONE never rose: count it wrong and take the whole run as its time
+    for celsius, result in results.items():
+        start = "with EN" if celsius == START_WITH_EN else "2 us after EN"
+        print(f"code_{celsius:g}c = {result['code']}")
+        print(f"scan at {celsius:g} C, START {start}: {result['idle_na']:.2f} nA with EN low, "
+              f"pins off their reset level: {' '.join(result['reset_wrong']) or 'none'}")
+        if result["done_at"] is None:
             print(f"scan at {celsius:g} C: DONE never rose", file=sys.stderr)
-            wrong += 1
-            longest = max(longest, decks.SCAN_STOP - decks.EN_RISE)
-            continue
-        wrong += int(found != expected)
-        longest = max(longest, done_at - decks.EN_RISE)
-        print(f"scan at {celsius:g} C: TEMP {found:05b} (expected {expected:05b}), "
-              f"DONE {1e6 * (done_at - decks.EN_RISE):.1f} us after EN")
-    print(f"wrong_codes = {wrong}")
-    print(f"done_us = {longest * 1e6:.3f}")
+        else:
+            print(f"scan at {celsius:g} C: TEMP {result['code']:05b} "
+                  f"(expected {codes.expected_code(celsius):05b}), "
+                  f"DONE {1e6 * (result['done_at'] - result['en_at']):.1f} us after EN")
+
+    figures = summary(results)
+    print(f"wrong_codes = {figures['wrong_codes']}")
+    print(f"done_us = {figures['done_us']:.3f}")
+    print(f"reset_errors = {figures['reset_errors']}")
+    print(f"en_low_na = {figures['en_low_na']:.3f}")
 
 
 if __name__ == "__main__":

@@ -241,3 +241,78 @@ extracted by Magic, the rest schematic).
        too.
      - row ``model`` (``model.vtemp_err_mv``) at every corner, all 16 codes: 0.71 to 1.03 mV
        (``signoff run`` on 561c889, sensor extracted)
+
+Review of the built IP
+----------------------
+
+The IP signed on commit cc7a55f was worked through with die-level process variation, pin sequences
+that a DRAM controller can produce, ``make scan`` from a fresh clone and the waveforms of scans at
+typical and slow. Rows R21 to R27 are from that review and R31 from the review of the plan for
+the next work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - Under die-level variation at the kit's own process sigmas, 40 dies read -3.71 C mean and
+       6.82 C sigma at 60 C before trim, 7 searches ended on an end code and 4 dies ended 5.8 to
+       19.5 C off after trim. The four bits reach -1.0 to +2.1 sigma.
+     - blocker for production
+     - Open. The process-window bench and the widening of the window are the next work.
+     - listed in signoff/pending as ``process_window``
+   * - R22
+     - The ``whole`` bench started the co-simulated sequencer unreset: AEN and AENB both low,
+       TEMP 00000, 5.6 to 9 uA with EN low, and a START with EN was lost.
+     - serious
+     - The co-simulation shell resets its core at time 0 while EN is low, and the pins high at
+       reset leave it inverted so that the operating point is a reset chip. The bench checks the
+       reset pins and the EN-low current, and one scan raises START with EN.
+     - rows ``reset_state`` and ``reset_current`` (``whole``, every corner)
+   * - R23
+     - ``make scan`` failed on a fresh clone: no layout was built.
+     - serious
+     - ``scan`` builds the layout.
+     - ``make scan`` on a fresh clone (README)
+   * - R24
+     - The sequencer's gate netlist on transistors missed the first gated edge at 100 C and
+       miscounted slots; ``power`` and ``standby`` checked only that DONE rose.
+     - blocker
+     - The miscounts follow ngspice's print and maximum steps, not a race (design notes, Sequencer
+       on transistors). The gate-level decks use 10 ns for both, run the
+       routed netlist with its clock tree, and fail on a wrong TEMP or a wrong count of wake,
+       slot or comparator clock periods against the sequencer's own lengths.
+     - ``power`` and ``standby`` at every corner they run; ``tests/unit/test_gatelevel.py``
+   * - R25
+     - The notes said that between ss and sf only the pfet moves; in the kit's continuous files
+       sf is a fast nfet and a slow pfet.
+     - minor
+     - Each corner's threshold shifts measured and stated (design notes, Process corners).
+     - design notes
+   * - R26
+     - Datasheet and README figures did not all match their named runs, and an integrator's
+       items (pin levels and timing, currents by mode and corner, VREF sensitivity, the trim's
+       conditions and screen) were missing.
+     - serious
+     - Figures taken from the CI report of the named run; the missing items measured or stated as
+       not measured.
+     - datasheet and README against the CI report
+   * - R27
+     - Kickback steps VTEMP by 21 to 52 mV and VREFSEL by 21 to 56 mV at each comparator clock.
+     - minor
+     - Measured: mostly common mode, the difference moves 2 to 6% toward zero at the decision and
+       no decision changed (design notes, Kickback). The settle times include the recovery.
+     - ``settle`` (row ``settle_margin``), ``trip``
+   * - R31
+     - A 72-cycle scan is nearly all of the power, and the counter relied on wrapping, so a
+       shorter wake aborted every scan.
+     - serious
+     - The counter clears at the end of the wake and of every slot; the wake and slot lengths are
+       parameters of ``rtl/seq.sv`` (6 and 6, a 36-cycle scan) set from the ``settle`` bench; the
+       reference mux gates widened to 4/0.15 um; the model's wake has a fitted delay.
+     - rows ``settle_margin``, ``power``, ``power_goal``; ``seq_tb``; ``whole``

@@ -74,7 +74,11 @@ for corner, lib in (("slow", slow_lib), ("fast", fast_lib)):
 expected = ["antenna_violations", "unrouted_nets", "cell_count", "core_area_um2"]
 expected += [f"{corner}_{check}_slack_ns" for corner in ("slow", "fast")
              for check in ("setup", "hold", "recovery", "removal")]
-missing = [name for name in expected if name not in figures]
+pins = [f"{corner}_{name}" for corner in ("slow", "fast") for name in (
+    "start_setup_ns", "start_hold_ns", "en_setup_ns", "en_hold_ns", "tm_setup_ns", "tm_hold_ns",
+    "temp_delay_max_ns", "temp_delay_min_ns", "done_delay_max_ns", "done_delay_min_ns",
+    "clk_cap_ff", "en_cap_ff", "start_cap_ff", "tm_cap_ff", "trim_cap_ff", "register_period_ns")]
+missing = [name for name in expected + pins if name not in figures]
 if missing:
     fail(f"STA printed no {', '.join(missing)}")
 value = {name: max(figures[name]) for name in expected}
@@ -89,3 +93,7 @@ print(f"recovery_slack_ns = {min(value['slow_recovery_slack_ns'], value['fast_re
 print(f"removal_slack_ns = {min(value['slow_removal_slack_ns'], value['fast_removal_slack_ns']):.4f}")
 print(f"cell_count = {int(value['cell_count'])}")
 print(f"core_area_um2 = {value['core_area_um2']:.1f}")
+
+# PINS FOR THE DATASHEET
+for name in pins:
+    print(f"{name} = {figures[name][0]:.4f}")

@@ -58,4 +58,70 @@ foreach {name value} [list \
   dict set figures ${corner}_$name $value
 }
 
+# PIN TIMING
+# Setup and hold are taken at each input port against CLK at its own port: the latest and the
+# earliest arrival that would leave zero slack, over every path from the port.
+proc port_paths {delay ports} {
+  set ends [find_timing_paths -path_delay $delay -from $ports -group_path_count 10000 -endpoint_path_count 2]
+  if {![llength $ends]} { error "no $delay path from [get_full_name [lindex $ports 0]]" }
+  return $ends
+}
+
+proc setup_at_port {ports period} {
+  set worst -1e30
+  foreach end [port_paths max $ports] {
+    set latest [expr {[sta::time_sta_ui [[[$end path] start_path] arrival]] + [sta::time_sta_ui [$end slack]]}]
+    set worst [expr {max($worst, $period - $latest)}]
+  }
+  return $worst
+}
+
+proc hold_at_port {ports} {
+  set worst -1e30
+  foreach end [port_paths min $ports] {
+    set earliest [expr {[sta::time_sta_ui [[[$end path] start_path] arrival]] - [sta::time_sta_ui [$end slack]]}]
+    set worst [expr {max($worst, $earliest)}]
+  }
+  return $worst
+}
+
+# from CLK at its port to the output port, with the SDC's load
+proc output_delay {delay ports} {
+  set ends [find_timing_paths -path_delay $delay -to $ports -group_path_count 10000 -endpoint_path_count 2]
+  if {![llength $ends]} { error "no $delay path to [get_full_name [lindex $ports 0]]" }
+  set times {}
+  foreach end $ends { lappend times [sta::time_sta_ui [$end data_arrival_time]] }
+  return [tcl::mathfunc::$delay {*}$times]
+}
+
+# pin and wire capacitance of an input's net in fF, the largest over a bus
+proc port_load {ports} {
+  if {![llength $ports]} { error "no port to load" }
+  set largest 0
+  foreach port $ports {
+    set net [[[sta::get_port_pin $port] term] net]
+    if {$net eq "NULL"} { error "[get_full_name $port] has no net" }
+    set largest [expr {max($largest, [$net capacitance [sta::cmd_scene] max])}]
+  }
+  return [expr {$largest * 1e15}]
+}
+
+set period [get_property [get_clocks CLK] period]
+foreach {name ports} {start START en EN tm {TM[*]}} {
+  dict set figures ${corner}_${name}_setup_ns [setup_at_port [get_ports $ports] $period]
+  dict set figures ${corner}_${name}_hold_ns [hold_at_port [get_ports $ports]]
+}
+foreach {name ports} {temp {TEMP[*]} done DONE} {
+  dict set figures ${corner}_${name}_delay_max_ns [output_delay max [get_ports $ports]]
+  dict set figures ${corner}_${name}_delay_min_ns [output_delay min [get_ports $ports]]
+}
+foreach {name ports} {clk CLK en EN start START tm {TM[*]} trim {TRIM[*]}} {
+  dict set figures ${corner}_${name}_cap_ff [port_load [get_ports $ports]]
+}
+
+# The logic's own shortest period, register to register with the derate and uncertainty.
+set internal [find_timing_paths -path_delay max -from [all_registers] -to [all_registers]]
+if {![llength $internal]} { error "no register to register path" }
+dict set figures ${corner}_register_period_ns [expr {$period - [sta::time_sta_ui [[lindex $internal 0] slack]]}]
+
 dict for {name value} $figures { puts "$name = $value" }

@@ -1,6 +1,13 @@
 // Scan and test-mode sequencer of the TCSR thermometer, clocked through one gating cell.
 
-module seq (
+// The 105 C tap is selected through the wake and the first slot, so its decision comes
+// WakeCycles + SlotCycles - 1 cycles after AEN, and every later one SlotCycles - 1 cycles after
+// its tap change. At slow, 0 C (settle bench) the 105 C tap is within 0.5 mV 7.5 us after AEN
+// and the slowest later tap (95 C) 3.5 us after its change.
+module seq #(
+    parameter int WakeCycles = 6,  // first decision 11 us after AEN
+    parameter int SlotCycles = 6   // each later decision 5 us after its tap change
+) (
     input  logic       CLK,
     input  logic       EN,
     input  logic       START,
@@ -22,9 +29,13 @@ module seq (
     output logic       CLKC
 );
 
-  localparam logic [4:0] WakeLast = 5'd31;
-  localparam logic [2:0] SlotLast = 3'd7;
-  localparam logic [2:0] TripTop  = 3'd4;
+  localparam int         CycleBits = $clog2(WakeCycles > SlotCycles ? WakeCycles : SlotCycles);
+  localparam logic [2:0] TripTop   = 3'd4;
+
+  typedef logic [CycleBits-1:0] count_t;
+  localparam count_t WakeLast  = count_t'(WakeCycles - 1);
+  localparam count_t SlotLast  = count_t'(SlotCycles - 1);
+  localparam count_t ClockLast = count_t'(SlotCycles - 2);
 
   // STATE
   logic       start_q;      // START of the previous gated edge
@@ -32,7 +43,7 @@ module seq (
   logic [1:0] mode;         // TM after two equal samples
   logic       active;       // analog enable, scan or test mode
   logic       waking;
-  logic [4:0] cycle;
+  count_t     cycle;
   logic [2:0] trip;         // selected trip tap
   logic [3:0] result;       // comparisons of trips 4 to 1, oldest first
   logic       clkc_q;
@@ -56,7 +67,7 @@ module seq (
   assign scanning   = active && !testing;
 
   assign illegal = trip > TripTop || done_q
-                || (waking ? trip != TripTop : cycle[4:3] != 2'b00);
+                || (waking ? trip != TripTop || cycle > WakeLast : cycle > SlotLast);
 
   // CLOCK GATE
   // A changed START or TM opens the gate for one edge, so that its new value is registered
@@ -110,13 +121,16 @@ module seq (
           waking <= 1'b0;
           done_q <= 1'b0;
         end else if (waking) begin
-          cycle <= cycle + 5'd1;
-          if (cycle == WakeLast)
+          cycle <= cycle + 1'b1;
+          if (cycle == WakeLast) begin
             waking <= 1'b0;
+            cycle  <= '0;
+          end
         end else begin
-          cycle[2:0] <= cycle[2:0] + 3'd1;
-          clkc_q     <= cycle[2:0] == SlotLast - 3'd1;
-          if (cycle[2:0] == SlotLast) begin
+          cycle  <= cycle + 1'b1;
+          clkc_q <= cycle == ClockLast;
+          if (cycle == SlotLast) begin
+            cycle <= '0;
             if (trip == 3'd0) begin
               temp_q <= {result, CMP};
               done_q <= 1'b1;
@@ -142,7 +156,7 @@ module seq (
 
   // The comparisons need no reset: a scan overwrites all four before TEMP is latched.
   always_ff @(posedge gclk)
-    if (scanning && !waking && cycle[2:0] == SlotLast)
+    if (scanning && !waking && cycle == SlotLast)
       result <= {result[2:0], CMP};
 
   // OUTPUTS

@@ -31,7 +31,8 @@ module tcsr_model (
   real vlt60, vlt_slope, vlt_curvature;
   real ratio [5];             // trip tap over V_LTCSR
   real comparator_offset;     // CMP is 1 when VREFSEL - VTEMP exceeds it
-  real tau_regulator;         // s, V_LTCSR after wake
+  real wake_delay;            // s, V_LTCSR holds after AEN rises (regulator start-up)
+  real tau_regulator;         // s, V_LTCSR after that delay
   real tau_sensor;            // s, VTEMP behind V_LTCSR
   real tau_reference;         // s, VREFSEL after a tap change
   real tau_buffer;            // s, ATEST after a TM change
@@ -63,6 +64,7 @@ module tcsr_model (
       else if (name == "vlt_curvature") vlt_curvature = value;
       else if (name == "ratio") ratio[index] = value;
       else if (name == "comparator_offset") comparator_offset = value;
+      else if (name == "wake_delay") wake_delay = value;
       else if (name == "tau_regulator") tau_regulator = value;
       else if (name == "tau_sensor") tau_sensor = value;
       else if (name == "tau_reference") tau_reference = value;
@@ -72,7 +74,7 @@ module tcsr_model (
       count++;
     end
     $fclose(fd);
-    if (count != 3 * 16 + 3 + 5 + 6) $fatal(1, "tcsr_model: %0d values in %s", count, path);
+    if (count != 3 * 16 + 3 + 5 + 7) $fatal(1, "tcsr_model: %0d values in %s", count, path);
   endtask
 
   initial load_fit();
@@ -107,25 +109,40 @@ module tcsr_model (
 
   // SETTLING
   // First-order steps at a fixed interval; each node moves toward its target by the exact
-  // exponential share of the step.
+  // exponential share of the step. After AEN rises V_LTCSR holds for wake_delay (the
+  // regulator's start-up), then settles with tau_regulator.
   real v_ltcsr = 0.0, vtemp = 0.0, vrefsel = 0.0;
-  real v_target, t_target, r_target, node;
+  real vlt_before, elapsed, t_target, r_target, node;
+  real woke_at = 0.0;          // ns, first step that saw AEN high
+  logic awake = 1'b0;
 
-  function automatic real settle(input real now, input real goal, input real tau);
-    return goal + (now - goal) * $exp(-Step * 1e-9 / tau);
+  function automatic real settle(input real now, input real goal, input real tau,
+                                 input real span = Step);
+    return goal + (now - goal) * $exp(-span * 1e-9 / tau);
   endfunction
 
   initial ATEST = 0.0;
 
   always #(Step) begin
-    v_target = AEN === 1'b1 ? regulator_out(temp_c) : 0.0;
-    v_ltcsr  = settle(v_ltcsr, v_target, tau_regulator);
+    // Time the wake from the first step that sees AEN high, up to a step late. An event on AEN
+    // would race the step at the same instant and could start the delay early.
+    if (AEN === 1'b1 && !awake) woke_at = $realtime;
+    awake = AEN === 1'b1;
 
-    t_target = AEN === 1'b1 ? sensor_out(TSEL, temp_c) * v_ltcsr / regulator_out(temp_c) : 0.0;
+    // VTEMP and VREFSEL take V_LTCSR from before this step's update. With the updated value
+    // they would lead the continuous response by up to a step and settle earlier than fitted.
+    vlt_before = v_ltcsr;
+    elapsed    = $realtime - woke_at - wake_delay * 1e9;
+    if (AEN !== 1'b1) v_ltcsr = settle(v_ltcsr, 0.0, tau_regulator);
+    else if (elapsed > 0.0)
+      v_ltcsr = settle(v_ltcsr, regulator_out(temp_c), tau_regulator,
+                       elapsed < Step ? elapsed : Step);
+
+    t_target = AEN === 1'b1 ? sensor_out(TSEL, temp_c) * vlt_before / regulator_out(temp_c) : 0.0;
     vtemp    = settle(vtemp, t_target, tau_sensor);
 
     if (reference_tap >= 0) begin
-      r_target = ratio[reference_tap] * v_ltcsr;
+      r_target = ratio[reference_tap] * vlt_before;
       vrefsel  = settle(vrefsel, r_target, tau_reference);
     end
 

@@ -55,7 +55,15 @@ def wrap(words, width=100):
     return "\n".join(lines)
 
 
-def write_netlist(design, top, orders, source):
+def subckt_ports(path, name):
+    """Port names of a subcircuit in another netlist, less its two supplies."""
+    orders = kit_pin_orders(path)
+    if name not in orders:
+        sys.exit(f"{path} has no subcircuit {name}")
+    return orders[name][2:]
+
+
+def write_netlist(design, top, orders, source, port_order=None):
     module = design["modules"][top]
 
     # PORTS
@@ -69,6 +77,10 @@ def write_netlist(design, top, orders, source):
                 sys.exit(f"ports {net_name[bit]} and {bit_name} share one net; buffer one of them")
             net_name[bit] = bit_name
             ports.append(bit_name)
+    if port_order is not None:
+        if sorted(port_order) != sorted(ports):
+            sys.exit(f"ports {sorted(ports)} differ from the given order {sorted(port_order)}")
+        ports = list(port_order)
 
     # NETS
     for name, net in sorted(module["netnames"].items()):
@@ -121,11 +133,13 @@ def main():
     parser.add_argument("output")
     parser.add_argument("--top", default="seq")
     parser.add_argument("--source", default="rtl/seq.sv")
+    parser.add_argument("--ports-from", help="SPICE netlist whose subcircuit of the same name sets the port order")
     args = parser.parse_args()
 
     with open(args.json) as handle:
         design = json.load(handle)
-    text = write_netlist(design, args.top, kit_pin_orders(args.kit), args.source)
+    order = subckt_ports(args.ports_from, args.top) if args.ports_from else None
+    text = write_netlist(design, args.top, kit_pin_orders(args.kit), args.source, order)
     with open(args.output, "w") as handle:
         handle.write(text)
 

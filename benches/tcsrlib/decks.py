@@ -93,8 +93,16 @@ SEQ_VVP = os.path.join(ROOT, "build", "seq", "seq_cosim.vvp")
 CLOCK_PERIOD = 1e-6
 EN_RISE = 3.6e-6
 START_RISE = 5.6e-6
-START_FALL = 7.6e-6
-SCAN_STOP = 88e-6
+START_WIDTH = 2e-6
+SCAN_STOP = 52e-6  # a 36-cycle scan ends about 43 us in
+
+# window of the EN-low supply current, two whole clock periods before EN
+IDLE_FROM = 1.5e-6
+IDLE_TO = 3.5e-6
+
+# columns of scan.txt after time; AEN and AENB are nets inside the top cell
+SCAN_COLUMNS = ("v(EN)", "v(START)", "v(DONE)", "v(TEMP_0)", "v(TEMP_1)", "v(TEMP_2)", "v(TEMP_3)",
+                "v(TEMP_4)", "v(xdut.aen)", "v(xdut.aenb)", "i(VVDD)")
 TOP_PORTS = ("VDD 0 VREF CLK EN START TM_0 TM_1 TRIM_0 TRIM_1 TRIM_2 TRIM_3 "
              "TEMP_0 TEMP_1 TEMP_2 TEMP_3 TEMP_4 DONE ATEST")
 
@@ -114,15 +122,21 @@ def copy_cosim(folder, vvp=SEQ_VVP):
     shutil.copyfile(vvp, os.path.join(folder, os.path.basename(vvp)))
 
 
-def scan_deck(header, netlist, trim_levels, stop=None, seq_netlist=SEQ_NETLIST):
-    """Whole circuit from an EN-low operating point through one START; trim pins tied by conb cells."""
+def scan_deck(header, netlist, trim_levels, start_rise=START_RISE, stop=None, seq_netlist=SEQ_NETLIST):
+    """Whole circuit from an EN-low operating point through one START; trim pins tied by conb cells.
+
+    VVDD feeds the chip alone, and the bench's drivers, ties and loads sit on VVDDB."""
     stop = stop or SCAN_STOP
+    if start_rise < EN_RISE:
+        raise ValueError("START must not rise before EN")
     if not os.path.exists(seq_netlist):
         raise FileNotFoundError(f"{seq_netlist} is missing; run make seq-cosim")
+    start_fall = start_rise + START_WIDTH
     lines = ["* whole circuit, one scan", f".include {header}", f".include {netlist}",
              f".include {STD_CELLS}", f".include {seq_netlist}", f".include {TOP}", ""]
     lines += ["* SUPPLIES AND REFERENCE",
               "VVDD VDD 0 {vdd}",
+              "VVDDB VDDB 0 {vdd}",
               "VVREF VREF_SRC 0 {vref}",
               "RVREF VREF_SRC VREF 1k",
               "",
@@ -131,26 +145,28 @@ def scan_deck(header, netlist, trim_levels, stop=None, seq_netlist=SEQ_NETLIST):
               "* 100 ns after a rising clock edge",
               f"VCLK CLK_SRC 0 pulse(0 {{vdd}} 0.5u 1n 1n {CLOCK_PERIOD / 2 - 1e-9:g} {CLOCK_PERIOD:g})",
               f"VEN EN_SRC 0 pwl(0 0 {EN_RISE:g} 0 {EN_RISE + 1e-9:g} {{vdd}})",
-              f"VSTART START_SRC 0 pwl(0 0 {START_RISE:g} 0 {START_RISE + 1e-9:g} {{vdd}} "
-              f"{START_FALL:g} {{vdd}} {START_FALL + 1e-9:g} 0)"]
+              f"VSTART START_SRC 0 pwl(0 0 {start_rise:g} 0 {start_rise + 1e-9:g} {{vdd}} "
+              f"{start_fall:g} {{vdd}} {start_fall + 1e-9:g} 0)"]
     for pin in ("CLK", "EN", "START"):
         lines.append(f"R{pin} {pin}_SRC {pin}_IN 1k")
-        lines.append(f"X{pin} {pin}_IN 0 0 VDD VDD {pin} sky130_fd_sc_hd__buf_1")
-    lines += ["", "* FUSES AND TEST MODE", "XTIE 0 0 VDD VDD TIE_HI TIE_LO sky130_fd_sc_hd__conb_1"]
+        lines.append(f"X{pin} {pin}_IN 0 0 VDDB VDDB {pin} sky130_fd_sc_hd__buf_1")
+    lines += ["", "* FUSES AND TEST MODE", "XTIE 0 0 VDDB VDDB TIE_HI TIE_LO sky130_fd_sc_hd__conb_1"]
     for bit, level in enumerate(trim_levels):
         lines.append(f"RTRIM{bit} {'TIE_HI' if level else 'TIE_LO'} TRIM_{bit} 100")
     lines += ["RTM0 TIE_LO TM_0 100", "RTM1 TIE_LO TM_1 100", ""]
     lines += ["* LOADS", "CTESTER ATEST 0 20p", "RTESTER ATEST 0 1meg"]
     for pin in [f"TEMP_{i}" for i in range(5)] + ["DONE"]:
-        lines.append(f"X{pin}LOAD {pin} 0 0 VDD VDD {pin}_B sky130_fd_sc_hd__inv_1")
+        lines.append(f"X{pin}LOAD {pin} 0 0 VDDB VDDB {pin}_B sky130_fd_sc_hd__inv_1")
+    columns = " ".join(SCAN_COLUMNS)
     lines += ["", "XDUT " + TOP_PORTS + " tcsr_top", "",
               ".control",
               "set num_threads=1",
               "* the default trtol of 7 steps over the latch edges and flips stored states",
               "option trtol=1",
-              "save v(EN) v(START) v(DONE) v(TEMP_0) v(TEMP_1) v(TEMP_2) v(TEMP_3) v(TEMP_4)",
+              f"save {columns}",
               f"tran 20n {stop:g}",
               "set wr_singlescale",
-              "wrdata scan.txt v(EN) v(DONE) v(TEMP_0) v(TEMP_1) v(TEMP_2) v(TEMP_3) v(TEMP_4)",
+              "set wr_vecnames",
+              f"wrdata scan.txt {columns}",
               ".endc", ".end", ""]
     return "\n".join(lines)

@@ -132,11 +132,15 @@ LOAD_ERROR = re.compile(r"^\s*(Error|error|ERROR)\b|simulation\(s\) aborted|Simu
 
 def run_batch(deck_path, log_path, timeout=1800):
     """Run one deck in batch mode; a nonzero exit or an error line is a failure."""
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
-                                cwd=os.path.dirname(os.path.abspath(deck_path)), timeout=timeout)
+    try:
+        with open(log_path, "w") as log:
+            result = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
+                                    cwd=os.path.dirname(os.path.abspath(deck_path)), timeout=timeout)
+        status = f"exit {result.returncode}"
+    except subprocess.TimeoutExpired:
+        result, status = None, f"no end after {timeout} s"
     text = open(log_path).read()
     bad = [line for line in text.splitlines() if LOAD_ERROR.search(line)]
-    if result.returncode != 0 or bad:
-        raise SimulationError(f"{deck_path}: exit {result.returncode} " + " | ".join(bad[:3]))
+    if result is None or result.returncode != 0 or bad:
+        raise SimulationError(f"{deck_path}: {status} " + " | ".join(bad[:3]))
     return text

@@ -1,6 +1,8 @@
 """The tester's trim at 60 C and the trip search, run on the analog core in one session."""
+import os
+
 from . import decks, search, trim
-from .ngspice import SimulationError
+from .ngspice import Session, SimulationError
 
 TRIM_TEMPERATURE = 60.0
 TRIP_INDEX = {10.0: 0, 35.0: 1, 85.0: 2, 95.0: 3, 105.0: 4}
@@ -91,3 +93,12 @@ def trip_temperatures(core, code, span=25.0, tolerance=0.02, trips=None):
         found[trip_c] = search.bisect(lambda t: comparator_hot(core, t), trip_c - span, trip_c + span,
                                       tolerance)
     return found
+
+
+def corner_code(env, work):
+    """The tester's code at 60 C on this corner's analog core, in a session of its own."""
+    session = Session(os.path.join(work, "ngspice.log"))
+    session.load(decks.write(os.path.join(work, "core.sp"),
+                             decks.core_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], work)))
+    code, _ = tester_trim(Core(session, float(env["SIGNOFF_VDD"])))
+    return code

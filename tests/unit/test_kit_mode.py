@@ -72,4 +72,5 @@ def test_batch_cosimulator_load_error_fails(tmp_path):
                     "rb b 0 1k\n"
                     ".control\nop\necho \"done_v = 1\"\n.endc\n.end\n")
     with pytest.raises(ngspice.SimulationError, match="Unable to open"):
-        ngspice.run_batch(str(deck), str(tmp_path / "cosim.log"))
+        # ngspice once hung here after its error line; the timeout still shows that line
+        ngspice.run_batch(str(deck), str(tmp_path / "cosim.log"), timeout=60)

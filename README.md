@@ -136,6 +136,8 @@ All four were caught in CI on a clean clone of 687c1cc.
 | `make layout` | draws the sensor, the trim mux and the test mux (GDS under build/gds, PNG beside each script) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`runs/crossings.toml`), once, outside CI |
 | `make seq`, `make seq-cosim` | gate netlist of the sequencer on kit cells, and its co-simulation view |
+| `make seq-routed` | the sequencer through the stock flow (`build/flow`), and its routed netlist on kit cells for `power` and `standby` |
+| `make seq-params` | the wake and slot lengths of `rtl/seq.sv`, for the benches that count a scan's cycles |
 | `make transfer` | fits the model at typical, slow and fast (`model` bench), trims it at 60 C and scans every 0.1 C from 0 to 110 C; writes `doc/trip_transfer.md` |
 | `make plots` | `make transfer`, then the datasheet plots `doc/vtemp.png` and `doc/trip_errors.png` (needs matplotlib) |
 
@@ -153,19 +155,23 @@ list.
 
 ## Whole-circuit simulation
 
-One scan of the whole circuit with the sequencer as its gate netlist on transistors took 4 min
-20 s of CPU at typical (schematic, a first gate-level version of the `whole` bench, ngspice, one
-thread, `trtol=1`). That is over the 3 minutes we allow for a
-scan in CI, so the `whole` bench runs the sequencer's RTL in Icarus through ngspice's `d_cosim`,
-with a kit buffer on transistors at every pin, so that each analog net sees a real driver. A scan
-then took about 25 s in the first `whole` runs (schematic). The `power` and `standby` benches
-keep the full gate netlist on
-transistors.
+A scan is 36 clock cycles: 6 of wake and five slots of 6, one a trip reference, from 10 C
+upward the order 105, 95, 85, 35, 10 C. The `settle` bench sets those lengths (see the design
+notes, Scan length).
 
-The default `trtol` of 7 lets ngspice step over the flop and latch edges, and gate-level scans
-stored wrong states. The co-simulated `whole` transient runs with `trtol=1`. On the
-full gate netlist that was not enough: the `power`, `standby` and `seq_timing` decks integrate
-with `method=gear`, and the first two drive CLK as a piecewise-linear wave with 0.5 ns edges.
+The `whole` bench runs the sequencer's RTL in Icarus through ngspice's `d_cosim`, with a kit cell
+on transistors at every pin, so that each analog net sees a real driver, and checks the reset state
+and the EN-low supply current before START. The co-simulated core resets at time 0 while EN is low,
+as the gates' level-sensitive clear does. One of its six scans raises START with EN.
+
+`power` and `standby` run the sequencer's routed netlist on transistors, clock tree included
+(`make seq-routed` takes `rtl/seq.sv` through the stock flow and types the routed Verilog out as
+kit cells). Each trims the core at 60 C, runs one scan and fails on a wrong TEMP or a wrong count of
+wake, slot or comparator-clock periods against the lengths that `make seq-params` reads out of
+`rtl/seq.sv`. Their decks integrate with `method=gear`, a 10 ns print step and a 10 ns maximum step
+and drive CLK as a piecewise-linear wave with 0.5 ns edges. With a 200 ns print step ngspice
+missed the first gated edge of the synthesised netlist at 100 C, and with a 50 ns maximum step it
+counted a 10-period wake on the routed one (design notes, Sequencer on transistors).
 
 The trim searches are operating points of the analog core in one ngspice session (the shared
 library, driven from Python). The selects are held by kit inverters whose inputs are tied to

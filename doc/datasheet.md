@@ -55,10 +55,15 @@ sees CLK between scans.
 |---|---|---|---|---|
 | VDD | 1.62 | 1.8 | 1.98 | V |
 | Junction temperature | 0 | | 110 | C |
-| VREF | | 0.6 | | V |
+| VREF | 0.584 | 0.6 | 0.617 | V |
 | CLK frequency | | 1 | | MHz |
+| Digital input low | | | 0.3 VDD | V |
+| Digital input high | 0.7 VDD | | | V |
 | Scan rate | | 125 | | scans/s |
 | ATEST load (tester) | | 20 pF parallel 1 Mohm | | |
+
+At either end of the VREF range a trip of the slow corner reaches its limit, with no room left
+for mismatch (see Reference input).
 
 ## Operation
 
@@ -74,15 +79,16 @@ idle with DONE low.
 
 Figures are from `signoff run signoff/tcsr.toml` on a clean clone of 561c889 unless the row says
 otherwise. The sensor, the trim mux and the test mux are simulated as extracted from their
-layouts, the other analog blocks as schematics with wire loads. The corners are typical (tt,
-1.8 V, 25 C), slow (ss, 1.62 V, 0 C, resistors and capacitors high) and fast (ff, 1.98 V, 110 C,
-resistors and capacitors low).
+layouts, the other analog blocks as schematics with wire loads. The extraction is Magic's and
+captures capacitance only, so no wiring resistance of the drawn cells is simulated. The corners
+are typical (tt, 1.8 V, 25 C), slow (ss, 1.62 V, 0 C, resistors and capacitors high) and fast (ff,
+1.98 V, 110 C, resistors and capacitors low).
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
 | Trip error after trim, 10 and 105 C | three corners | -0.82 to +0.78 C | ±4 C | extracted sensor, `trip` |
 | Trip error after trim, 35, 85 and 95 C | three corners | -0.82 to +0.56 C | ±3 C | extracted sensor, `trip` |
-| Trip error after trim, 30 mismatch samples | typical, worst sample | +2.09 C | ±5 C | schematic with mismatch, `trip` |
+| Trip error after trim, 30 mismatch samples | typical, worst sample | +2.09 C | ±5 C | extracted sensor, trim mux and test mux with mismatch, the rest schematic, `trip` |
 | Trip error after trim, supply moved | trimmed at 1.8 V, read at 1.62 to 1.98 V | -0.82 to +1.09 C | ±3 C (±4 C outer) | extracted sensor, `trip_supply` |
 | Trip error before trim | code 0000, three corners | -4.72 to +7.35 C | reported | extracted sensor, `trip` |
 | Trim code found at 60 C | typical, slow, fast | 1100, 1011, 0100 | 3 codes from either end | extracted sensor, `trip` |
@@ -101,9 +107,8 @@ resistors and capacitors low).
 | Comparator offset | code 0000, 85 C trip | 0.69 to 0.86 mV | | extracted sensor, `model` |
 | Model against transistors, VTEMP | 16 codes, 0 to 110 C | 0.71 to 1.03 mV | ±3 mV | model and extracted sensor, `model` |
 
-The design budget of the analog blocks is about 15 uA for the 75 us of a scan, and the test
-buffer adds about 10 uA while TM is not 00. The comparator offset is the systematic part only,
-and its mismatch is part of the 30 samples above.
+A scan draws 19.6 uA and test mode 27.2 uA at typical (see Supply current). The comparator
+offset is the systematic part only, and its mismatch is part of the 30 samples above.
 
 ![VTEMP against temperature at code 0000, extracted sensor and model](vtemp.png)
 
@@ -116,24 +121,182 @@ Trip errors after the 60 C trim at the three corners, from the model's scan ever
 (`make transfer`, `doc/trip_transfer.md`). The model's trips lie within 0.4 C of those of the
 extracted `trip` bench above at every trip and corner (0.37 C at the 35 C trip, slow).
 
+## Supply current
+
+The current into VDD in each mode comes from one transient a corner of the whole circuit, with
+the sequencer's synthesised gate netlist on transistors, the sensor, trim mux and test mux
+extracted and the rest schematic (`signoff sim runs/integrator.toml supply`). Typical ran on the
+working tree of 2026-12-24, with the reference mux of 1/0.15 um gates, and slow and fast on that
+of 2026-12-25, with 4/0.15 um gates, which carry no bias current. The core is first trimmed at
+60 C as on the tester, and the bench then holds EN low, raises EN, runs one scan at the corner's
+temperature and enters test mode with TM = 01. The pin drivers and loads sit on a supply of their
+own, so the figures are the IP's alone. The bench fails unless the scan gives the right code for
+its temperature, DONE rises after exactly the wake and slot cycles that rtl/seq.sv sets, counted
+from the edge that registers START, and the comparator is clocked on the last cycle of each slot.
+
+| Mode | Typical | Slow | Fast | Unit |
+|---|---|---|---|---|
+| EN low, CLK running | 8.71 | 7.08 | 71.4 | nA |
+| Idle, EN high, clock gate closed | 8.72 | 7.07 | 72.7 | nA |
+| Scan, mean from START to DONE | 19.6 | 17.1 | 23.8 | uA |
+| Test mode, TM = 01, 15 to 30 us after entry | 27.2 | 22.7 | 33.9 | uA |
+
+Idle is read over ten cycles before the scan. The same window after the scan reads 8.86, 7.18
+and 71.8 nA. The scan current does not depend on the number of cycles in a scan, but its energy
+does.
+
+## Digital pins
+
+The digital pins are CMOS and are supplied from VDD. In the routed sequencer each input drives one
+kit cell, and each output is driven by one.
+
+| Pin | Cell at the pin | Input pin, tt (fF) | Pin and wiring, slow / fast (fF) |
+|---|---|---|---|
+| CLK | sky130_fd_sc_hd__dlclkp_1 (clock gate) | 4.15 | 8.94 / 9.85 |
+| EN | sky130_fd_sc_hd__buf_2 | 1.73 | 2.90 / 3.18 |
+| START | sky130_fd_sc_hd__clkdlybuf4s15_1 | 2.20 | 2.41 / 2.70 |
+| TM[1:0] | sky130_fd_sc_hd__clkdlybuf4s15_1 | 2.20 | 3.23 / 3.52 |
+| TRIM[3:0] | sky130_fd_sc_hd__clkdlybuf4s15_1 | 2.20 | 3.37 / 3.65 |
+| TEMP[4:0], DONE | driven by sky130_fd_sc_hd__clkdlybuf4s15_1 | | |
+
+The cells are those of the routed netlist of `FLOW_HOME=/opt/orfs/flow python3 flow/seq_flow.py`
+on the working tree of 2026-12-24. The input pin capacitance is the `capacitance` of that pin in
+the kit's tt_025C_1v80 Liberty. The last column is the net of each pin with its routed wiring,
+as timed by the same run at the flow's slow and fast Liberty corners, largest bit of a bus. CLK
+runs about 36 um to the clock gate, which doubles its load.
+
+The inputs have no hysteresis. We swept each input cell on transistors at the three corners
+(`benches/pin_levels.sp`, `signoff sim runs/integrator.toml pin_levels --corner
+typical,slow,fast`, 2026-12-25). The buffers switch within a few mV, so their unity-gain points
+lie beside the threshold:
+
+| Cell | Typical | Slow (1.62 V, 0 C) | Fast (1.98 V, 110 C) |
+|---|---|---|---|
+| clkdlybuf4s15_1 (START, TM, TRIM) | 0.820 to 0.823 V | 0.729 to 0.731 V | 0.934 to 0.938 V |
+| buf_2 (EN) | 0.795 to 0.819 V | 0.716 to 0.727 V | 0.848 to 0.923 V |
+| dlclkp_1, CLK, threshold only | 0.809 V | 0.725 V | 0.905 V |
+
+Driven to within 0.3 VDD of either rail, every input is at least 0.22 V clear of these levels,
+which gives the limits in the operating conditions. The clock gate has no unity-gain point above
+its threshold in a DC sweep, because its latch flips between two solutions there.
+
+The outputs swing rail to rail. The kit's Liberty limits the load of a clkdlybuf4s15_1 to 160 fF
+at tt and 76 fF at ss, 1.60 V, -40 C, and the delays below are at 20 fF. A load beyond that needs
+a buffer outside the IP.
+
+## Timing
+
+Every figure below is at the pins, against the rising edge of CLK at its own pin, from
+`seq_flow` on the working tree of 2026-12-24. The sequencer is timed routed, with its
+parasitics, at the flow's slow corner (ss, 1.60 V, -40 C, which is slower than any point of the
+operating range) and fast corner (ff, 1.95 V, 100 C). The figures include the 5% derate and the
+clock uncertainty of the SDC (0.2 ns for setup, 0.05 ns for hold), and the inputs are driven by a
+sky130_fd_sc_hd__buf_2.
+
+| Parameter | Slow | Fast | Unit |
+|---|---|---|---|
+| START setup | 2.19 | 0.76 | ns |
+| START hold | 0.56 | 0.26 | ns |
+| EN setup (rise, recovery of the clear) | 1.62 | 0.62 | ns |
+| EN hold (rise, removal of the clear) | 1.34 | 0.41 | ns |
+| TM setup | 2.55 | 0.85 | ns |
+| TM hold | 0.51 | 0.23 | ns |
+| CLK to TEMP[4:0] | 2.09 to 3.06 | 0.77 to 0.91 | ns |
+| CLK to DONE | 2.25 to 2.58 | 0.78 to 0.88 | ns |
+
+The flow's SDC assumes that the system moves START, EN and TM between 50 and 150 ns after a
+rising CLK edge, which meets every figure with a wide margin. EN may fall at any time, since it
+clears the sequencer asynchronously. TRIM is not timed against CLK. TSEL follows it through the
+port buffers alone, so a new TRIM reaches the trim mux within a few ns.
+
+The logic alone would run with a 4.04 ns period at the slow corner (register to register, 1.43 ns
+at fast), so it does not limit the clock. The analog settling does. The wake and each slot last a
+fixed number of clock cycles, so a faster clock shortens the time the regulator, the sensor and
+each reference tap have to settle into the comparator. A slower clock lengthens the scan, which
+must end within 100 us of EN and START, and raises the scan's share of the average power in
+proportion. CLK is specified at 1 MHz only, and other frequencies have not been simulated.
+
+## Reference input (VREF)
+
+The regulator, both ladders and so the trip references scale with VREF, but the sensor does not
+follow it in proportion, so VREF moves every trip. We ran the `trip` bench at typical with VREF
+at 0.60 and 0.61 V (`signoff sim runs/integrator.toml trip --corner typical,typical_vref_high
+--samples 0`). The `trip_vref` bench trims at 0.60 V and then finds every trip at 0.59, 0.60 and
+0.61 V, and we ran it at the three corners (`signoff sim runs/integrator.toml trip_vref --corner
+typical`, then `--corner slow,fast`). All ran on the working tree of 2026-12-25 with the sensor,
+trim mux and test mux extracted. At typical both benches ended on code 1100 and found the same
+trips at 0.60 and 0.61 V, so a VREF that is 10 mV off during the trim acts exactly as one that
+moves by 10 mV afterwards.
+
+Each cell gives the trip error at 0.60 V, then its change for VREF 10 mV low and 10 mV high (C):
+
+| Trip | Typical (code 1100) | Slow (code 1011) | Fast (code 0100) |
+|---|---|---|---|
+| 10 C | -0.19, -0.89 / +0.51 | -0.87, -1.28 / +1.07 | -0.14, +0.38 / -0.64 |
+| 35 C | -0.42, -1.09 / +1.01 | -0.87, -1.27 / +1.29 | +0.40, -0.12 / -0.21 |
+| 85 C | -0.37, -1.34 / +1.23 | +0.13, -1.34 / +1.39 | -0.10, -0.68 / +0.51 |
+| 95 C | -0.36, -1.29 / +1.25 | +0.37, -1.12 / +1.53 | -0.31, -0.78 / +0.53 |
+| 105 C | -0.29, -1.40 / +1.22 | +0.75, -1.39 / +1.27 | -0.32, -1.01 / +0.52 |
+
+We derived the tolerance by a straight line through each 10 mV step. For each trip, the room
+between its error at 0.60 V and the limit on the side that VREF pushes it toward, divided by the
+change for 10 mV on that side, gives the VREF change that brings that trip to its limit. The
+least over the five trips is the tolerance:
+
+| Corner | VREF low | VREF high |
+|---|---|---|
+| Typical | -19.6 mV (85 C trip, (3 - 0.37) / 1.34 x 10 mV) | +27.0 mV (95 C trip, (3 + 0.36) / 1.25 x 10 mV) |
+| Slow | -16.8 mV (35 C trip) | +17.2 mV (95 C trip) |
+| Fast | -34.4 mV (95 C trip) | +60.5 mV (85 C trip) |
+
+With the typical trim error a part holds every trip limit for VREF from 0.581 to 0.626 V, and at
+all three corners from 0.584 to 0.617 V, which is the range under Operating conditions. These
+ranges leave nothing for mismatch or the supply term. At typical and slow the hot trips move by
+0.11 to 0.15 C for each mV of VREF, and any VREF error must be counted in the trip budget at that
+rate.
+
 ## Trim procedure
 
-The trim is one insertion at 60 C. The sensor and the references are read through the same test
-buffer, so its offset cancels.
+The trim is one insertion at 60 C and VDD = 1.8 V. The sensor and the references are read
+through the same test buffer, so its offset cancels.
 
 1. Hold the part at 60 C with EN high and TM = 00, then set TM = 11. The sequencer aborts any
    scan, keeps the analog blocks and the buffer on and selects the 10 C reference.
 2. Pulse START once, so the 35 C reference is selected, wait 200 us and read V35 at ATEST.
 3. Pulse START again (85 C reference), wait 200 us and read V85.
-4. Set TM = 01 (sensor). For each TRIM code from 1000 to 0111, wait 200 us and read VTEMP.
+4. Set TM = 01 (sensor). For each TRIM code from 1000 to 0111, force the code on TRIM[3:0],
+   wait 200 us and read VTEMP.
 5. The target is (V35 + V85)/2 - 0.01193 (V35 - V85). The fixed fraction puts the target on the
    typical sensor's curvature at 60 C and keeps it a ratio of the ladder.
-6. Keep the code whose reading lies nearest the target (the lower code on a tie), blow the fuses
-   and return TM to 00.
+6. Take the code whose reading lies nearest the target (the lower code on a tie). Reject the
+   part if that code is 1000 or 0111. Otherwise blow it into the fuses and return TM to 00.
 
 One trim step moves VTEMP at 60 C by 3.6 to 5.1 mV (1.0 to 1.4 C), smallest at the top codes
 (model readings at typical, `make transfer` on a3c64ff). The typical part trims to 1100, and
 the slow and fast corners to 1011 and 0100, which leaves three codes at either end for mismatch.
+
+A part trimmed at 1.8 V holds every trip limit from 1.62 to 1.98 V with that code (the
+`supply_trip` rows under Characteristics), and needs no trim at another supply.
+
+TRIM[3:0] stand for fuses. The trim mux follows TRIM through the port buffers alone, with no
+clock, so a forced code reaches the sensor at once. The fuse block outside this IP must therefore
+let the tester force TRIM[3:0] while the fuses are still intact, and must drive the blown code
+from power-up on, before EN rises.
+
+ATEST must be read with a resolution of 0.1 mV or finer and an error of at most 0.25 mV a
+reading. On transistors one trim step moves the reading at 60 C by 3.54 to 5.05 mV at typical,
+4.17 to 5.24 mV at slow and 3.28 to 4.80 mV at fast (the `trip_vref` runs of Reference input,
+sensor extracted). The search compares one VTEMP reading with a target made of two
+reference readings, so an error e in each reading moves the comparison by up to 2e. With e at
+0.25 mV the search ends on the nearest code, unless the target lies within 0.5 mV of the midpoint
+between two readings, and then on its neighbour, which adds at most 0.5 mV (0.13 C) to the trim
+error. An offset or a gain error of the tester moves the target and the readings alike, so it
+does not change the code.
+
+An end code is the only sign the tester gets that the search ran out of range. At 1000 or 0111
+the sensor can sit any distance past the last step, as it does at the crossings (13 to 21 C off,
+see Process window covered by the trim), so such a part must be rejected and never shipped with
+that code.
 
 ## Test modes
 
@@ -156,8 +319,12 @@ leaves a wide margin.
 ## Process window covered by the trim
 
 The trim covers parts whose nfet, pfet and resistors move together, as in the three corners
-above and the 30 mismatch samples. There every trip holds its limit with at least 1.9 C to
-spare, and the trim code ends at least three codes from either end.
+above and the 30 mismatch samples. In CI's draw of those samples every trip holds its limit with
+at least 1.9 C to spare, and the trim code ends at least three codes from either end. These
+margins belong to that draw. Another draw of 30 samples (seed 7) at the fast corner, run on
+cc7a55f for the design review (Design review of the architecture, Review of the built brief,
+R26), left 1.38 C to spare and ended one code from the end, so mismatch can take up nearly all
+of the three codes.
 
 It does not cover a skew between nfet and pfet or between transistors and resistors. At the
 crossings the trim search ends on an end code and the trips after trim are off by 13 to 21 C
@@ -170,32 +337,34 @@ crossings the trim search ends on an end code and the trips after trim are off b
 | sf transistors, 1.62 V | 1000 | +20.7 C |
 | fs transistors, 1.62 V | 0111 | -13.5 C |
 
-These rows are open and listed in signoff/pending with their attempts. A production flow should
-screen a part whose trim ends on 1000 or 0111.
+These rows are open and listed in signoff/pending with their attempts. A part whose trim ends
+on 1000 or 0111 must be rejected (see Trim procedure).
 
 ## Area
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| `sensor` | 10502 | drawn, signoff's figure (CI on dd0bd26) |
-| `trim_mux` | 398 | drawn, signoff's figure (CI on dd0bd26) |
-| `test_mux` | 45 | drawn, signoff's figure (CI on dd0bd26) |
-| `seq` | 4747 | placed and routed by the stock flow, die 68.9 x 68.9 um (`seq_flow` on 561c889) |
+| `sensor` | 10502 | drawn |
+| `trim_mux` | 398 | drawn |
+| `test_mux` | 45 | drawn |
+| `seq` | 4850 | placed and routed by the stock flow, die 69.6 x 69.6 um |
 | `ldo` | 4600 | estimate |
 | `test_buf` | 4800 | estimate |
 | `trim_ladder` | 2400 | estimate |
 | `ref_ladder` | 2300 | estimate |
 | `comparator` | 2100 | estimate |
 | `atest_io` | 200 | estimate, without the pad |
-| `ref_mux` | 25 | estimate |
+| `ref_mux` | 60 | estimate |
 | Total | about 32000 | blocks only, without top-level wiring and the pad |
 
-The estimates come from `scripts/area_estimate.py`. It sums each device's footprint with its
-spacing from the schematic and scales the sum by the ratio of the drawn sensor to its own
-estimate (0.93), run on 561c889 as `python3 scripts/area_estimate.py --drawn sensor 10502 ldo
-trim_ladder ref_ladder ref_mux comparator test_buf atest_io` and rounded. The MIM capacitors of
-the regulator and the comparator can be placed over other devices, so the estimate is likely
-high.
+Every area in the table is from the working tree of 2026-12-24. The drawn cells are the `area_um2`
+figures of `signoff run signoff/CELL.toml --only lvs`, and the sequencer is the die of `seq_flow`
+(the Timing section's run). The estimates come from `scripts/area_estimate.py`, run as `python3
+scripts/area_estimate.py --drawn sensor 10502 ldo trim_ladder ref_ladder ref_mux comparator
+test_buf atest_io` and rounded. It sums each device's footprint with its spacing from the
+schematic and scales the sum by the ratio of the drawn sensor to its own estimate (0.93). The MIM
+capacitors of the regulator and the comparator can be placed over other devices, so the estimate
+is likely high.
 
 The drawn cells, as written by their layout scripts (`make layout`):
 

@@ -143,8 +143,8 @@ script, not kept, that runs the tester's trim of the `trip` bench on the schemat
 
 One factor at a time (the same script before the taps moved, at 1.8 V, relative to tt): ss
 transistors +13.2 C, ff -5.8 C, resistors low +18.2 C, sf -23.1 C, fs +26.7 C. The pfet term is
-the larger one. Between ss and sf only the pfet moves, and the reading moves by 36 C, most of it
-through M3's source-gate voltage. The resistor term is next. V_NODE is set by RA against M1's
+the larger one. From ss to sf the nfet moves by -46 mV and the pfet by +28 mV (see Process
+corners), and the reading moves by 36 C, most of it through M3's source-gate voltage. The resistor term is next. V_NODE is set by RA against M1's
 channel resistance, so a 15% resistor shift moves VTEMP by 15 to 18 C through k. The locked
 corners pair ss with high and ff with low resistors, and these two terms then partly cancel. The
 kit moves res_high_po and res_generic_po by the same fraction (about -15 to +14% and -13 to +15% of
@@ -295,23 +295,28 @@ block simulations (sensor, trim mux and test mux extracted, the rest schematic):
   10 C steps (review R20: one code term left 6 to 8.6 mV at code 0111).
 - V_LTCSR as a quadratic in temperature, and each trip tap as a fixed share of it.
 - The comparator offset, read where the clocked comparator turns over at the 85 C trip (code 0000).
-- First-order settling of V_LTCSR and VTEMP after wake, of VREFSEL after a tap change and of ATEST
-  after a TM change, each time constant taken from a transient of the core so that the model
-  settles into the same band (0.5% for V_LTCSR, 1 mV for VTEMP, 0.5 mV for VREFSEL, 2 mV for
-  ATEST) at the same time.
+- After wake, V_LTCSR holds for a fitted delay and then settles with a fitted time constant, and
+  VTEMP follows it through a second one (review R31). The delay and `tau_regulator` come from the
+  transistor V_LTCSR at its first pass through 10% of the step and its last entry into 0.5 mV of
+  the final value, and `tau_sensor` is set so that the model's VTEMP enters 0.5 mV when the
+  sensor's does. VREFSEL after a tap change and ATEST after a TM change settle first-order, each
+  into its band (0.5 mV and 2 mV) at the transistors' time.
 
 The bench then runs the model in Icarus and compares it with the transistors at every code and at
-every 5 C, so half the points were not in the fit. The `model` bench in `signoff run
-signoff/tcsr.toml` on a clean clone of 561c889:
+every 5 C, so half the points were not in the fit. The `model` bench (`signoff sim
+signoff/tcsr.toml model` at each corner, working tree of 2026-12-25, sensor, trim mux and test mux
+extracted):
 
-| Corner | Worst model error (mV) | Where | Comparator offset (mV) | Wake, transistors / model (us) |
-|---|---|---|---|---|
-| typical | +0.99 | code 0111, 0 C | 0.69 | 2.69 / 2.08 |
-| slow | +0.71 | code 1000, 110 C | 0.81 | 3.89 / 3.12 |
-| fast | +1.03 | code 0111, 0 C | 0.86 | 1.76 / 1.38 |
+| Corner | Worst model error (mV) | Wake delay (us) | tau_regulator (us) | V_LTCSR within 0.5 mV, transistors / model (us) | VTEMP within 0.5 mV, transistors / model (us) |
+|---|---|---|---|---|---|
+| typical | 0.99 | 0.20 | 0.19 | 1.69 / 1.70 | 2.76 / 2.78 |
+| slow | 0.71 | 0.34 | 0.28 | 2.55 / 2.56 | 3.97 / 3.98 |
+| fast | 1.03 | 0.14 | 0.12 | 1.12 / 1.12 | 1.80 / 1.82 |
 
-The model settles VTEMP about 20% early after wake, because the sensor follows V_LTCSR with a lag
-that one time constant does not hold. The scan waits 32 us, so no decision sees either.
+With one time constant the model's VTEMP came within band 20% early after wake (3.12 against 3.89
+us at slow). It now settles 2 to 24 ns after the transistors. VREFSEL on the 105 C tap still
+settles up to 0.19 us early after wake (typical), because `tau_reference` comes from a tap change;
+the first decision comes 11 us after AEN.
 
 `make transfer` fits the three corners again, trims each model at 60 C by the tester's procedure
 and scans every 0.1 C from 0 to 110 C (`doc/trip_transfer.md`). The trips after trim lie within
@@ -324,8 +329,10 @@ the extracted sensor.
 own expected state of the pins and checks every output on every falling clock edge, scans 0.3 C
 either side of each trip at three codes, and covers the START, EN and TM sequences of reviews R10
 and R11, six unused states and nine random or unknown start states. It replaced the RTL smoke
-test, whose checks it covers. In `signoff run` on a clean clone of 561c889 it made 63295 checks,
-none failed, and no output was unknown after reset.
+test, whose checks it covers. The wrapper passes the sequencer's own wake and slot lengths to the
+bench, and the cases that hit the wake or a slot are placed from them. With the 36-cycle scan
+(`signoff sim signoff/tcsr.toml seq_tb`, working tree of 2026-12-25) it made 38938 checks, none
+failed, and no output was unknown after reset.
 
 `flow/seq_flow.py` takes seq through the stock OpenROAD flow (sky130hd, CORNERS = slow fast) and
 times the routed design with its SPEF at each corner alone, with a 5% derate (`signoff run` on
@@ -342,6 +349,130 @@ times the routed design with its SPEF at each corner alone, with a 5% derate (`s
 
 The slow view is ss at 1.60 V and -40 C, which is slower for these cells than ss at 100 C, and the
 fast view ff at 1.95 V and 100 C. The setup slack is set by the 200 ns output budget of the SDC.
+
+## Sequencer on transistors
+
+`power` and `standby` run the sequencer's routed netlist on transistors: `make seq-routed` takes
+`rtl/seq.sv` through the stock flow (`flow/config.mk`) and types the routed Verilog out as kit
+cells, with its clock tree (three clkbuf_16 after the clock gate) and its hold buffers. Both
+benches trim the core at 60 C by the tester's procedure, run one scan and check it against the
+sequencer's own lengths, which `make seq-params` reads out of `rtl/seq.sv`: the clock periods from
+AEN to the release of the 105 C tap, each later slot, the five comparator clocks each one period
+before its slot ends, and TEMP. A wrong count or code fails the bench.
+
+Review R24 saw the synthesised netlist miscount. We reran it with the analog core replaced by a
+tied CMP (scratch decks, working tree of 2026-12-24):
+
+| Netlist, lengths | Temperature | `tran` print step / maximum step | Result |
+|---|---|---|---|
+| synthesised, 32/8 | 100 C | 200 ns / 200 ns | one gated edge at START, no scan |
+| synthesised, 32/8 | 100 C | 200 ns / 10 ns | the same |
+| synthesised, 32/8 | 25 C | 200 ns / 200 ns | right: 40, 8, 8, 8, 8 periods |
+| routed, 32/8 | 100 C | 200 ns / 200 ns | right: 40, 8, 8, 8, 8 periods |
+| synthesised, 6/6 | 100 C | 10 ns / 10 ns | right: 12, 6, 6, 6, 6 periods |
+| synthesised, 6/6 | 100 C | 1 ns / 50 ns | right: 12, 6, 6, 6, 6 periods |
+| routed, 6/6, with the analog core | 25 C | 1 ns / 50 ns | wake of 10 periods (16 with the first slot) |
+| routed, 6/6, with the analog core | 25 C | 10 ns / 10 ns | right: 12, 6, 6, 6, 6 periods |
+
+In the failing 100 C runs the gated clock rose the moment START rose, with CLK high, where the
+clock gate must wait for the next rising edge. The kit's dlclkp_1 alone at 100 C holds its latch
+through that case, and a run of the same netlist to 26.2 us with a 1 ns print step did too. The
+Verilog of the routed netlist scans right in Icarus (6 and 6 periods). The miscounts follow the
+print and maximum steps, not a race in the gates. The gate-level decks now use 10 ns for both, and
+the benches count the cycles, so a wrong integration fails instead of passing on DONE alone. The routed
+netlist is the one the chip has, so the benches run it.
+
+Gate-level scans (`signoff sim signoff/tcsr.toml power` and `standby`, routed netlist, sensor, trim
+mux and test mux extracted, working tree of 2026-12-25):
+
+| Bench, corner | Temperature | Trim code | Periods: wake with the first slot, then slots 3 to 0 | Comparator clocks | TEMP |
+|---|---|---|---|---|---|
+| `power`, typical | 25 C | -4 | 12, 6, 6, 6, 6 | 5, each in the last period of its slot | 00001 |
+| `power`, typical | 100 C | @T100CODE@ | @T100@ | @T100CLK@ | @T100TEMP@ |
+| `standby`, fast | 25 C | 4 | 12, 6, 6, 6, 6 | 5, each in the last period of its slot | 00001 |
+| `standby`, fast | 110 C | 4 | 12, 6, 6, 6, 6 | 5, each in the last period of its slot | 11111 |
+
+With EN low after the scan, the routed netlist draws 172.7 nA at fast, 110 C, and the analog core
+6.4 nA (179.0 nA in all, against 92.7 nA on the synthesised netlist before). The routed netlist
+leaks more through its clock-tree and hold-buffer cells (the Liberty's leakage sum at ff, 100 C is
+2.60 uW against 1.57 uW), so the stretch row `standby` is missed at fast, 110 C. It gates nothing
+and is listed in signoff/pending. At 25 C the whole IP draws 29.1 nA with EN low (fast).
+
+## Scan length
+
+The comparator decides at the rising edge of CLKC, one clock period before each slot ends. The
+105 C tap is selected with AEN and stays through the first slot, so the first decision comes
+WakeCycles + SlotCycles - 1 periods after AEN and every later one SlotCycles - 1 periods after its
+tap change. The `settle` bench drives AEN, the trip selects and CLKC through kit inverters from the
+EN-low operating point at 0 and 110 C. A scan with long slots gives each tap's settled VTEMP -
+VREFSEL and the time after which the difference stays within 0.5 mV of it, and a scan at the
+sequencer's lengths checks every clock against those values (row `settle_margin`).
+
+Slow and cold is the worst case, because the mux gates pass the hot taps near threshold there.
+With 1/0.15 um mux gates the 95 C tap needed 4.69 us and the wake 9.71 us at slow, 0 C. We widened
+both gates of every tap to 4/0.15 um, and they now need 3.54 and 7.52 us. The ladder then
+dominates: the 105 C tap charges VREFSEL's 2.25 pF through about 400 kohm after V_LTCSR settles at
+2.6 us, and 8 um gates gave only 3.27 us. Standby at fast, 110 C rose by 0.06 nA with the wider
+gates. Settle times in us (`signoff sim signoff/tcsr.toml settle`, working tree of 2026-12-24,
+1 um / 4 um gates):
+
+| Tap | slow 0 C | slow 110 C | typical 0 C | typical 110 C | fast 0 C | fast 110 C |
+|---|---|---|---|---|---|---|
+| 105 C, from AEN | 9.71 / 7.52 | 7.40 / 7.38 | 5.13 / 5.15 | 5.73 / 5.80 | 3.71 / 3.93 | 4.37 / 4.45 |
+| 95 C | 4.69 / 3.54 | 2.95 / 2.86 | 2.26 / 2.22 | 1.96 / 1.98 | 1.42 / 1.46 | 0.97 / 1.03 |
+| 85 C | 3.87 / 3.21 | 2.75 / 2.67 | 2.17 / 2.08 | 1.78 / 1.80 | 1.25 / 1.29 | 0.72 / 0.80 |
+| 35 C | 3.42 / 3.25 | 3.35 / 3.30 | 2.71 / 2.61 | 2.67 / 2.64 | 2.02 / 2.00 | 2.02 / 2.02 |
+| 10 C | 1.92 / 1.85 | 1.90 / 1.86 | 1.51 / 1.46 | 1.48 / 1.46 | 1.12 / 1.09 | 1.08 / 1.07 |
+
+We chose 6 wake cycles and slots of 6, a 36-cycle scan against 72. The slots leave 1.46 us at
+slow, 0 C (95 C tap) and the first decision about 3.5 us. Four wake cycles would also pass, but
+the start state alone moves the wake by 0.3 us (9.44 us from 1.25 V, 9.92 us from 0 V, scratch
+runs), and two cycles cost about 4 nW. In `rtl/seq.sv` the cycle counter is now cleared at the end
+of the wake and of every slot, so any lengths of 3 cycles or more scan right (a `WakeLast` of 7 to
+30 used to leave `cycle[4:3]` set and abort every scan).
+
+The power at typical, 1.8 V, 25 C (`signoff sim signoff/tcsr.toml power`, routed netlist on
+transistors, working tree of 2026-12-25) is 0.201 uW against 0.371 uW for the 72-cycle scan: one
+scan takes 1.318 nJ and lasts 36.9 us from START to DONE, and the idle IP with EN high draws
+36.2 nW (row `power_goal`, at most 0.25 uW, met).
+
+### Kickback
+
+Over the five decisions of a 32/8 scan at 0 and 110 C (`settle` bench, working tree of
+2026-12-24, 1/0.15 um mux):
+
+| Corner | VTEMP step (mV) | VREFSEL step (mV) | VREFSEL low at CLKC fall (mV) | Difference moved toward zero |
+|---|---|---|---|---|
+| slow | 21.4 to 39.9 | 21.4 to 41.0 | 3.2 to 9.5 | 2.3 to 4.4% |
+| typical | 25.3 to 45.5 | 25.0 to 48.7 | 2.0 to 8.3 | 1.8 to 5.1% |
+| fast | 30.3 to 51.5 | 29.5 to 55.5 | 1.0 to 6.6 | 1.8 to 5.6% |
+
+Steps are read within 5 ns of the clock, and the difference when the StrongARM outputs are 10% of
+VDD apart, 1.1 to 2.3 ns after the clock. The kick is mostly common mode (review R27). Its
+differential part scales with the difference and points toward zero on both sides of a trip, so it
+costs a few percent of overdrive and adds no offset: 0.4 to 1.1 mV near the 105 C trip at 110 C,
+and no decision changed. VREFSEL is still low when the next tap is selected, and the settle times
+above include that recovery.
+
+### Process corners
+
+In the kit's continuous models nfet_01v8 and pfet_01v8 read only the corner's threshold term,
+scaled by geometry (about 1.12 for the n 10/0.5 and 1.71 for the p 12/0.25); their mobility and
+saturation-velocity lines are commented out. Diode-connected devices at 1 uA, 25 C, kit's start-up
+mode (scratch deck, working tree of 2026-12-24):
+
+| Corner | VGS n 10/0.5 (V) | against tt (mV) | VSG p 12/0.25 (V) | against tt (mV) |
+|---|---|---|---|---|
+| tt | 0.5410 | | 0.7808 | |
+| ss | 0.5576 | +16.7 | 0.8123 | +31.5 |
+| ff | 0.5243 | -16.6 | 0.7451 | -35.7 |
+| sf | 0.5113 | -29.7 | 0.8405 | +59.7 |
+| fs | 0.5707 | +29.7 | 0.7216 | -59.2 |
+
+At 20 uA the shifts agree within 1.2 mV, so no corner moves mobility here. sf is a fast nfet with a
+slow pfet and fs the reverse, with larger threshold terms (27 mV n, 37 mV p) than ss and ff, which
+also move poly and active CD (about 14 mV more on the short pfet). From ss to sf the nfet moves by
+-46 mV and the pfet by +28 mV, so our earlier note that only the pfet moves was wrong (review R25).
 
 ## Design failures
 
@@ -466,6 +597,31 @@ Magic's DRC.
 - The unit test of a missing co-simulator file ran a transient, which once hung ngspice for ten
   minutes with no sequencer to answer. The error comes at load time, so the test deck now runs an
   operating point, and the test checks that the failure names "Unable to open".
+
+- The `whole` bench started the co-simulated sequencer unreset (review R22). ngspice's Icarus shim
+  writes 0 to every input before the first process runs, so an EN low from the start never fell,
+  every flop stayed unknown and d_cosim passed 0 V: AEN and AENB both low, TEMP 00000 and 5.6 to
+  9 uA with EN low, and a START with EN was lost. The co-simulation shell now holds the core's EN
+  high until time 0 has begun, and the pins that are high at reset leave the core inverted through
+  a kit inverter, since d_cosim holds every output at 0 V for the operating point. The bench checks
+  the reset pins and the EN-low current (rows `reset_state`, `reset_current`), and one scan raises
+  START with EN.
+- `power` and `standby` ran the synthesised netlist with a 200 ns print step and checked only that
+  DONE rose (review R24). See Sequencer on transistors.
+- The first gate-level count took the clock edges between two register outputs, and on the routed
+  netlist DONE crossed mid-supply a fraction of a ns before the clock pin did, so the last slot
+  read 5 periods. The count now rounds the time between outputs to whole periods.
+- The generated `seq_params.spice` first carried vvp's "$finish called" line, which no deck could
+  read. The writer now ends with `$finish(0)`.
+- At 6-cycle slots the counter has 3 bits, so the `seq_tb` case that forced cycle 01011 became the
+  legal value 3 and 12 checks failed. The case now forces all ones.
+- The unit test of a missing co-simulator file once hung ngspice for 12 minutes after its error
+  line. The batch runner now takes a timeout and still reports the error lines on it.
+- The first `settle` measure read the decision moment when the StrongARM outputs were VDD/2 apart
+  and caught the decision's own kickback (-19 mV on a 394 mV difference). It now reads at 10%.
+- With V_LTCSR updated before VTEMP in the same 20 ns step, the model's VTEMP settled 13 to 16 ns
+  early, and a wake timed from the AEN event raced the step. VTEMP and VREFSEL now take V_LTCSR
+  from before each step, and the wake is timed from the first step that sees AEN.
 
 ### Standby
 - See the comparator above: the stretch row `standby` is met at 92.7 nA (fast, 110 C, EN low,
