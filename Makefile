@@ -9,7 +9,7 @@ SC_HD_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.
 
 SEQ_BUILD := $(BUILD)/seq
 
-.PHONY: all seq seq-cosim seq-params seq-routed layout unit test scan crossings transfer plots check clean
+.PHONY: all seq seq-cosim seq-params seq-routed supply vref pin-levels layout unit test scan crossings transfer plots check clean
 
 all: seq seq-cosim seq-params seq-routed
 
@@ -109,6 +109,19 @@ transfer: all layout
 # needs matplotlib (pip install matplotlib); the drawn cells' pictures come from make layout
 plots: transfer
 	python3 scripts/plots.py $(BUILD)/signoff/model_fits $(TRANSFER) doc
+
+# DATASHEET RUNS
+# supply current in each mode, the trips against VREF and the input levels; outside CI
+supply: seq seq-params seq-routed layout
+	signoff sim runs/integrator.toml supply --corner typical,slow,fast -j 3 --out $(BUILD)/signoff/supply
+	signoff sim runs/integrator.toml supply_routed --corner typical,slow,fast -j 3 --out $(BUILD)/signoff/supply_routed
+
+vref: layout
+	signoff sim runs/integrator.toml trip --corner typical,typical_vref_high --samples 0 -j 2 --out $(BUILD)/signoff/vref
+	signoff sim runs/integrator.toml trip_vref --corner typical,slow,fast -j 3 --out $(BUILD)/signoff/trip_vref
+
+pin-levels: layout
+	signoff sim runs/integrator.toml pin_levels --corner typical,slow,fast --out $(BUILD)/signoff/pin_levels
 
 # every configuration in signoff/ is signed off; the pending list is printed whatever the verdict
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -52,8 +52,9 @@ def deck(header, netlist, trim_levels, en_edges, start_edges, stop, seq_netlist=
              f".include {netlist}", f".include {decks.STD_CELLS}", f".include {seq_netlist}",
              f".include {decks.TOP}", ""]
     lines += ["* SUPPLIES AND REFERENCE",
-              "* the analog core and the sequencer get their own sources so the shares can be read",
-              "VVDDA VDDA 0 {vdd}", "VVDDD VDDD 0 {vdd}",
+              "* the analog core and the sequencer get their own sources so the shares can be read,",
+              "* and the bench's drivers, ties and loads a third one that no figure counts",
+              "VVDDA VDDA 0 {vdd}", "VVDDD VDDD 0 {vdd}", "VVDDB VDDB 0 {vdd}",
               "VVREF VREF_SRC 0 {vref}", "RVREF VREF_SRC VREF 1k", ""]
     lines += ["* CLOCK AND CONTROLS",
               "* 0.5 ns clock edges as a piecewise-linear wave; EN and START move 100 ns after a",
@@ -63,14 +64,14 @@ def deck(header, netlist, trim_levels, en_edges, start_edges, stop, seq_netlist=
               f"VSTART START_SRC 0 {pins_wave(start_edges)}"]
     for pin in ("CLK", "EN", "START"):
         lines.append(f"R{pin} {pin}_SRC {pin}_IN 1k")
-        lines.append(f"X{pin} {pin}_IN 0 0 VDDD VDDD {pin} sky130_fd_sc_hd__buf_1")
-    lines += ["", "* FUSES AND TEST MODE", "XTIE 0 0 VDDD VDDD TIE_HI TIE_LO sky130_fd_sc_hd__conb_1"]
+        lines.append(f"X{pin} {pin}_IN 0 0 VDDB VDDB {pin} sky130_fd_sc_hd__buf_1")
+    lines += ["", "* FUSES AND TEST MODE", "XTIE 0 0 VDDB VDDB TIE_HI TIE_LO sky130_fd_sc_hd__conb_1"]
     for bit, level in enumerate(trim_levels):
         lines.append(f"RTRIM{bit} {'TIE_HI' if level else 'TIE_LO'} TRIM_{bit} 100")
     lines += ["RTM0 TIE_LO TM_0 100", "RTM1 TIE_LO TM_1 100", ""]
     lines += ["* LOADS", "CTESTER ATEST 0 20p", "RTESTER ATEST 0 1meg"]
     for pin in [f"TEMP_{i}" for i in range(5)] + ["DONE"]:
-        lines.append(f"X{pin}LOAD {pin} 0 0 VDDD VDDD {pin}_B sky130_fd_sc_hd__inv_1")
+        lines.append(f"X{pin}LOAD {pin} 0 0 VDDB VDDB {pin}_B sky130_fd_sc_hd__inv_1")
     lines += ["", "* SEQUENCER AND ANALOG CORE",
               f"XSEQ VDDD 0 {SEQ_PINS} seq",
               f"XCORE VDDA 0 VREF {CORE_PINS} CMP ATEST tcsr_core", ""]

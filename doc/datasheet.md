@@ -68,9 +68,11 @@ for mismatch (see Reference input).
 ## Operation
 
 A rising START opens the clock gate and turns on the regulator, the ladders and the sensor. After
-32 cycles of wake, five slots of 8 cycles follow, 105 C first. Each slot selects its reference
-tap, lets it settle into the comparator's 2 pF input, clocks the comparator once on the last
-cycle and stores the bit. After the 10 C slot TEMP is latched and DONE rises, and the analog
+6 cycles of wake, five slots of 6 cycles follow, 105 C first, so a scan is 36 cycles. The 105 C
+tap is selected from the start of the wake. Each slot selects its reference tap, lets it settle
+into the comparator's 2 pF input, clocks the comparator once on the last cycle and stores the
+bit. At slow, 0 C the slowest tap is within 0.5 mV of its final value 1.5 us before its decision
+(`settle` bench). After the 10 C slot TEMP is latched and DONE rises, and the analog
 blocks and the clock gate turn off. TEMP changes only at the end of a whole scan. A START during
 a scan is ignored. EN low resets the sequencer at any time, and every unused state decodes to
 idle with DONE low.
@@ -144,6 +146,21 @@ from the edge that registers START, and the comparator is clocked on the last cy
 Idle is read over ten cycles before the scan. The same window after the scan reads 8.86, 7.18
 and 71.8 nA. The scan current does not depend on the number of cycles in a scan, but its energy
 does.
+
+The chip will carry the routed sequencer, which adds a clock tree and a buffer at every port. The
+same bench on the routed netlist (`signoff sim runs/integrator.toml supply_routed`, working tree
+of 2026-12-25, whose sequencer has 6 wake and 6 slot cycles) gives:
+
+| Mode | Typical | Fast | Unit |
+|---|---|---|---|
+| EN low, CLK running | 9.61 | 154.2 | nA |
+| Idle, EN high, clock gate closed | 9.61 | 153.8 | nA |
+| Scan, mean from START to DONE | 19.8 | 24.1 | uA |
+| Test mode, TM = 01, 15 to 30 us after entry | 27.5 | 34.4 | uA |
+
+At fast, 110 C, the routed netlist doubles the current at rest, past the 100 nA of the standby
+stretch row. In test mode, where the gated clock runs, the routed netlist draws 0.4 to 0.5 uA
+more. The slow corner has not been run on the routed netlist.
 
 ## Digital pins
 
@@ -283,15 +300,14 @@ clock, so a forced code reaches the sensor at once. The fuse block outside this 
 let the tester force TRIM[3:0] while the fuses are still intact, and must drive the blown code
 from power-up on, before EN rises.
 
-ATEST must be read with a resolution of 0.1 mV or finer and an error of at most 0.25 mV a
-reading. On transistors one trim step moves the reading at 60 C by 3.54 to 5.05 mV at typical,
-4.17 to 5.24 mV at slow and 3.28 to 4.80 mV at fast (the `trip_vref` runs of Reference input,
-sensor extracted). The search compares one VTEMP reading with a target made of two
-reference readings, so an error e in each reading moves the comparison by up to 2e. With e at
-0.25 mV the search ends on the nearest code, unless the target lies within 0.5 mV of the midpoint
-between two readings, and then on its neighbour, which adds at most 0.5 mV (0.13 C) to the trim
-error. An offset or a gain error of the tester moves the target and the readings alike, so it
-does not change the code.
+ATEST must be read with a resolution of 0.1 mV or finer and an error of at most 0.25 mV a reading.
+On transistors one trim step moves the reading at 60 C by 3.54 to 5.05 mV at typical, 4.17 to 5.24
+mV at slow and 3.28 to 4.80 mV at fast (the `trip_vref` runs of Reference input, sensor
+extracted). The search compares one VTEMP reading with a target made of two reference readings, so
+an error e in each reading moves the comparison by up to 2e. With e at 0.25 mV the search ends on
+the nearest code, unless the target lies within 0.5 mV of the midpoint between two readings, and
+then on its neighbour, which adds at most 0.5 mV (0.13 C) to the trim error. An offset or a gain
+error of the tester moves the target and the readings alike, so it does not change the code.
 
 An end code is the only sign the tester gets that the search ran out of range. At 1000 or 0111
 the sensor can sit any distance past the last step, as it does at the crossings (13 to 21 C off,

@@ -388,7 +388,7 @@ mux and test mux extracted, working tree of 2026-12-25):
 | Bench, corner | Temperature | Trim code | Periods: wake with the first slot, then slots 3 to 0 | Comparator clocks | TEMP |
 |---|---|---|---|---|---|
 | `power`, typical | 25 C | -4 | 12, 6, 6, 6, 6 | 5, each in the last period of its slot | 00001 |
-| `power`, typical | 100 C | @T100CODE@ | @T100@ | @T100CLK@ | @T100TEMP@ |
+| `power`, typical | 100 C | -4 | 12, 6, 6, 6, 6 | 5, each in the last period of its slot | 01111 |
 | `standby`, fast | 25 C | 4 | 12, 6, 6, 6, 6 | 5, each in the last period of its slot | 00001 |
 | `standby`, fast | 110 C | 4 | 12, 6, 6, 6, 6 | 5, each in the last period of its slot | 11111 |
 
@@ -611,6 +611,10 @@ Magic's DRC.
 - The first gate-level count took the clock edges between two register outputs, and on the routed
   netlist DONE crossed mid-supply a fraction of a ns before the clock pin did, so the last slot
   read 5 periods. The count now rounds the time between outputs to whole periods.
+- The old `power` and `standby` decks, and the first gate-level deck of this round, fed the bench's
+  CLK, EN and START buffers, its tie cell and the TEMP and DONE load inverters from the logic
+  supply, so the IP's idle and EN-low figures held the bench's own clock buffer. Those cells now
+  sit on a third source that no figure counts.
 - The generated `seq_params.spice` first carried vvp's "$finish called" line, which no deck could
   read. The writer now ends with `$finish(0)`.
 - At 6-cycle slots the counter has 3 bits, so the `seq_tb` case that forced cycle 01011 became the
