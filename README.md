@@ -26,19 +26,45 @@ CLK 1 MHz, START, EN -> seq (clock gate, wake, reference stepping, latching, tes
 
 ## Results
 
-Every figure below is from `signoff run signoff/tcsr.toml` on a clean clone of 561c889
-(build/signoff/tcsr/report.json of that run), which gave the same figures as CI on 70ef98b on every
-row that both ran. Every bench that contains the sensor, the trim mux or the test mux simulated their
-netlists extracted from the layout; the other blocks are schematic. Each row shows its worst value
-and where it fell, and the range over the corners or samples the row covers. Limits are the
-specification's, except on the rows of our own: `level_*` (the 50 mV margins of the level table),
-`crossing_*` (the trip errors after trim, held to the trip rows' limits, where transistors and
-resistors or nfet and pfet go separate ways), `supply_trip*` (the trip rows' limits, trimmed at
-1.8 V and measured at 1.62, 1.8 and 1.98 V), `trim_reach*` (1 where the trim search ends on code
-1000 or 0111) and `trim_margin` (codes left to the nearer end). The `crossing` rows run once at
-their own corners, and signoff labels them typical. The `seq_tb` and `seq_flow` rows run once
-(the flow times its own slow and fast corners), and signoff labels them typical too. The `model`
-row compares the real-number model with the extracted sensor at every code. The datasheet is in
+This work shortened the scan to 36 cycles, widened the reference mux and moved `power` and
+`standby` onto the routed sequencer on transistors. The rows it touched, from `.ci/run` on a
+clean clone of 192b87c with an empty HOME (figures read from that run's bench logs under
+build/signoff/tcsr/spec; sensor, trim mux and test mux extracted, the rest schematic):
+
+| Row | Bench | Worst, where | Range | Limit | Status |
+|---|---|---|---|---|---|
+| `code_typical`, `code_corners` | `whole` | 0 wrong codes | three corners, six bands each | at most 0 | met |
+| `done_typical`, `done_corners` | `whole` | 38.902 us | three corners | at most 100 | met |
+| `reset_state` | `whole` | 0 pins | three corners | at most 0 | met |
+| `reset_current` | `whole` | 27.12 nA at fast | 7.86 to 27.12 | at most 300 | met |
+| `trip10` to `trip105` | `trip` | -0.873 C at slow (10 and 35 C) | -0.873 to 0.751 | ±3 C, ±4 C outer | met |
+| `trim_margin` | `trip` | 3 codes at slow and fast | 3 to 4 | at least 3 | met |
+| `seq_bench`, `seq_reset` | `seq_tb` | 0 failures of 38938 checks, 0 unknown | one run | at most 0 | met |
+| `model` | `model` | 0.994 mV at typical | typical (the other corners not read from this run) | ±3 mV | met |
+| `power` | `power` | 0.18144 uW at typical (1.317 nJ a scan, 16.8 nW idle) | one corner | at most 0.5 | met |
+| `power_goal` (stretch) | `power` | 0.18144 uW at typical | one corner | at most 0.25 | met |
+| `idle_static` | `standby` | 0.585 nA at fast, 25 C | 0.337 to 0.585 | at most 50 | met |
+| `standby` (stretch) | `standby` | 155.72 nA at fast, 110 C | one corner | at most 100 | missed (listed as `standby_stretch`) |
+| `settle_margin` | `settle` | 1.461 us at slow | 1.461 to 2.983 | at least 0 | met |
+
+The trips moved by up to 0.32 C from the run below (85 C trip at slow, 0.446 to 0.128 C), more
+than the 0.2 C the issue allowed, mostly through the comparator offset at the wider reference
+mux (0.69 to 0.446 mV at typical, `model` bench); every trip row still holds.
+
+The table below is from the earlier design (72-cycle scan), `signoff run signoff/tcsr.toml` on a
+clean clone of 561c889 (build/signoff/tcsr/report.json of that run), which gave the same figures as
+CI on 70ef98b on every row that both ran. Every bench that contains the sensor, the trim mux or the
+test mux simulated their netlists extracted from the layout; the other blocks are schematic. Each
+row shows its worst value and where it fell, and the range over the corners or samples the row
+covers. Limits are the specification's, except on the rows of our own: `level_*` (the 50 mV
+margins of the level table), `crossing_*` (the trip errors after trim, held to the trip rows'
+limits, where transistors and resistors or nfet and pfet go separate ways), `supply_trip*` (the
+trip rows' limits, trimmed at 1.8 V and measured at 1.62, 1.8 and 1.98 V), `trim_reach*` (1 where
+the trim search ends on code 1000 or 0111), `trim_margin` (codes left to the nearer end),
+`reset_*`, `settle_margin` and `power_goal` (above). The `crossing` rows run once at their own
+corners, and signoff labels them typical. The `seq_tb` and `seq_flow` rows run once (the flow
+times its own slow and fast corners), and signoff labels them typical too. The `model` row compares
+the real-number model with the extracted sensor at every code. The datasheet is in
 `doc/datasheet.md`.
 
 | Row | Bench | Worst, where | Range | Limit | Status |
@@ -131,7 +157,7 @@ All four were caught in CI on a clean clone of 687c1cc.
 
 | Command | What it does |
 |---|---|
-| `make scan` | trims the analog core at 60 C, then scans the whole circuit once in each code band at typical; prints TEMP and the time from EN to DONE for each scan |
+| `make scan` | builds the views and the layout, trims the analog core at 60 C, then scans the whole circuit once in each code band at typical; prints TEMP and the time from EN to DONE for each scan |
 | `make check` | builds everything, runs the unit tests, then `signoff run` on every configuration in signoff/ and prints `signoff/pending` |
 | `make layout` | draws the sensor, the trim mux and the test mux (GDS under build/gds, PNG beside each script) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`runs/crossings.toml`), once, outside CI |
@@ -139,6 +165,7 @@ All four were caught in CI on a clean clone of 687c1cc.
 | `make seq-routed` | the sequencer through the stock flow (`build/flow`), and its routed netlist on kit cells for `power` and `standby` |
 | `make seq-params` | the wake and slot lengths of `rtl/seq.sv`, for the benches that count a scan's cycles |
 | `make transfer` | fits the model at typical, slow and fast (`model` bench), trims it at 60 C and scans every 0.1 C from 0 to 110 C; writes `doc/trip_transfer.md` |
+| `make supply`, `make vref`, `make pin-levels` | the datasheet's supply currents by mode and corner, the trips against VREF, and the input thresholds (`runs/integrator.toml`), outside CI |
 | `make plots` | `make transfer`, then the datasheet plots `doc/vtemp.png` and `doc/trip_errors.png` (needs matplotlib) |
 
 `make check` is the test command of the project and of CI.
@@ -179,6 +206,40 @@ sources, and the benches step TRIM by moving those sources with `alter`. With `a
 step needs a `reset`, which reloads the kit models (about 1.5 s a step against 0.1 s).
 
 ## CI
+
+`.ci/run` on a clean clone of 192b87c (36-cycle scan, gate-level `power` and `standby`, the
+`settle` bench), with an empty HOME, had run 55 minutes when this was written, with every bench of `tcsr` done (the
+table) and its planted faults and the `test_mux` and `trim_mux` configurations still to come, so
+its verdict and wall time are not recorded here. The build with the stock flow took 3 minutes and
+the `sensor` configuration under a minute. In `tcsr`, each bench's span from its first run folder
+to its last written file (minutes, on 8 shared cores; the starts show the scheduling):
+
+| Bench | Runs | Span | Longest run | Started at |
+|---|---|---|---|---|
+| `trip` | 33 | 34.0 | 8.8 | 0.9 |
+| `standby` | 4 | 21.9 | 19.2 | 30.2 |
+| `power` | 1 | 18.2 | 18.2 | 29.4 |
+| `slope` | 3 | 14.4 | 14.4 | 0.0 |
+| `model` | 3 | 8.9 | 8.8 | 35.8 |
+| `crossing` | 1 | 7.0 | 7.0 | 47.5 |
+| `trip_supply` | 3 | 6.9 | 6.9 | 47.6 |
+| `whole` | 3 | 6.7 | 6.7 | 0.0 |
+| `seq_flow` | 1 | 3.4 | 3.4 | 43.8 |
+| `settle` | 3 | 3.1 | 1.6 | 44.4 |
+| `wake` | 3 | 1.9 | 1.1 | 0.0 |
+| `levels` | 3 | 1.8 | 0.9 | 46.0 |
+| `buf_loop` | 3 | 1.3 | 1.3 | 34.6 |
+| `ldo_loop` | 3 | 0.2 | 0.1 | 34.5 |
+| `seq_tb` | 1 | 0.1 | 0.1 | 43.7 |
+| `atest` | 1 | 0.0 | 0.0 | 35.8 |
+
+The time goes to the `trip` bench's 30 mismatch samples, which hold most cores for about half an
+hour, and to the five transistor-level scans of `power` and `standby` (about 15 minutes of CPU
+each), which start only after them. CI is over the 30 minutes we aim for; bringing it down (fewer
+cores held by the samples, or the gate-level scans started first) is the next step, and no row
+was dropped.
+
+Earlier runs:
 
 `.ci/run` on a clean clone of commit c267abc, with an empty HOME, took 683 s of wall time on this
 machine (8 cores), 678 s of it in `signoff run`. Its verdict was SIGNOFF OPEN: every failure is

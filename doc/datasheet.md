@@ -3,7 +3,7 @@
 The TCSR thermometer is a temperature-compensated self-refresh sensor for a low-power DRAM in
 SKY130, one 1.62 to 1.98 V supply. On each START pulse it compares an NMOS-resistor CTAT sensor
 with five ladder references, one at a time, and latches a thermometer code for the refresh trip
-points 10, 35, 85, 95 and 105 C, about 75 us later. At 125 scans per second it draws 0.37 uW. A
+points 10, 35, 85, 95 and 105 C, about 37 us after START. At 125 scans per second it draws 0.181 uW. A
 single trim at 60 C sets the sensor offset through four fuse pins, and a test mode puts the
 sensor, the regulated ladder supply V_LTCSR or the selected trip reference on the ATEST pad.
 
@@ -79,8 +79,9 @@ idle with DONE low.
 
 ## Characteristics
 
-Figures are from `signoff run signoff/tcsr.toml` on a clean clone of 561c889 unless the row says
-otherwise. The sensor, the trim mux and the test mux are simulated as extracted from their
+Figures are from `.ci/run` on a clean clone of 192b87c (the bench logs of its `signoff run
+signoff/tcsr.toml`) where the row says 192b87c, and from `signoff run signoff/tcsr.toml` on a clean
+clone of 561c889, the design before the 36-cycle scan and the wider reference mux, otherwise. The sensor, the trim mux and the test mux are simulated as extracted from their
 layouts, the other analog blocks as schematics with wire loads. The extraction is Magic's and
 captures capacitance only, so no wiring resistance of the drawn cells is simulated. The corners
 are typical (tt, 1.8 V, 25 C), slow (ss, 1.62 V, 0 C, resistors and capacitors high) and fast (ff,
@@ -88,20 +89,20 @@ are typical (tt, 1.8 V, 25 C), slow (ss, 1.62 V, 0 C, resistors and capacitors h
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Trip error after trim, 10 and 105 C | three corners | -0.82 to +0.78 C | ±4 C | extracted sensor, `trip` |
-| Trip error after trim, 35, 85 and 95 C | three corners | -0.82 to +0.56 C | ±3 C | extracted sensor, `trip` |
+| Trip error after trim, 10 and 105 C | three corners | -0.87 to +0.75 C | ±4 C | extracted sensor, `trip`, 192b87c |
+| Trip error after trim, 35, 85 and 95 C | three corners | -0.87 to +0.40 C | ±3 C | extracted sensor, `trip`, 192b87c |
 | Trip error after trim, 30 mismatch samples | typical, worst sample | +2.09 C | ±5 C | extracted sensor, trim mux and test mux with mismatch, the rest schematic, `trip` |
 | Trip error after trim, supply moved | trimmed at 1.8 V, read at 1.62 to 1.98 V | -0.82 to +1.09 C | ±3 C (±4 C outer) | extracted sensor, `trip_supply` |
 | Trip error before trim | code 0000, three corners | -4.72 to +7.35 C | reported | extracted sensor, `trip` |
-| Trim code found at 60 C | typical, slow, fast | 1100, 1011, 0100 | 3 codes from either end | extracted sensor, `trip` |
+| Trim code found at 60 C | typical, slow, fast | 1100, 1011, 0100 | 3 codes from either end | extracted sensor, `trip`, 192b87c |
 | Sensor slope | code 0000, 0 to 110 C | -3.81 to -3.74 mV/C | -3.0 to -4.0 mV/C | extracted sensor, `slope` |
 | Slope against typical | | -0.94 to +0.92% | ±5% | extracted sensor, `slope` |
 | Slope change over the 16 codes | | 1.49 to 1.74% | 2% | extracted sensor, `slope` |
-| Scan time, EN and START to DONE | typical | 74.9 us | 100 us | whole circuit on transistors, sequencer RTL co-simulated, `whole` |
+| Scan time, EN and START to DONE | three corners | 38.9 us from EN (36.9 us from START, `power`) | 100 us | whole circuit on transistors, sequencer RTL co-simulated, `whole`, 192b87c |
 | Wrong codes, one scan in each of six bands | three corners | 0 | 0 | whole circuit, `whole` |
-| Average power | 125 scans/s, typical | 0.371 uW | 0.5 uW | whole circuit with the sequencer's gate netlist, `power` |
-| Analog leakage, EN low | 25 C, three corners | 0.22 to 0.49 nA | 50 nA | schematic, `standby` |
-| Supply current, EN low, clock running | fast, 110 C | 92.7 nA | 100 nA (stretch) | schematic, `standby` |
+| Average power | 125 scans/s, typical | 0.181 uW | 0.5 uW | whole circuit with the sequencer's routed netlist on transistors, `power`, 192b87c |
+| Analog leakage, EN low | 25 C, three corners | 0.34 to 0.59 nA (whole IP 6.6 to 13.6 nA) | 50 nA | after a scan, routed sequencer, `standby`, 192b87c |
+| Supply current, EN low, clock running | fast, 110 C | 155.7 nA (analog core 6.4 nA) | 100 nA (stretch, missed) | after a scan, routed sequencer, `standby`, 192b87c |
 | Wake, V_LTCSR within 0.5% and VTEMP within 1 mV | three corners | 1.73 to 3.91 us | 30 us | schematic regulator, `wake` |
 | Regulator phase margin | sensor and ladders as load | 79.4 to 80.6 deg | 50 deg | schematic, `ldo_loop` |
 | Test buffer phase margin | 20 pF, 1 Mohm tester | 67.1 to 68.5 deg | 50 deg | schematic, `buf_loop` |

@@ -392,11 +392,12 @@ mux and test mux extracted, working tree of 2026-12-25):
 | `standby`, fast | 25 C | 4 | 12, 6, 6, 6, 6 | 5, each in the last period of its slot | 00001 |
 | `standby`, fast | 110 C | 4 | 12, 6, 6, 6, 6 | 5, each in the last period of its slot | 11111 |
 
-With EN low after the scan, the routed netlist draws 172.7 nA at fast, 110 C, and the analog core
-6.4 nA (179.0 nA in all, against 92.7 nA on the synthesised netlist before). The routed netlist
-leaks more through its clock-tree and hold-buffer cells (the Liberty's leakage sum at ff, 100 C is
-2.60 uW against 1.57 uW), so the stretch row `standby` is missed at fast, 110 C. It gates nothing
-and is listed in signoff/pending. At 25 C the whole IP draws 29.1 nA with EN low (fast).
+With EN low after the scan the IP draws 155.7 nA at fast, 110 C, 6.4 nA of it in the analog core
+(`standby` in `.ci/run` on a clean clone of 192b87c). The synthesised netlist gave 92.7 nA before,
+with the bench's CLK buffer counted in. The routed netlist leaks more through its clock-tree and
+hold-buffer cells (the Liberty's leakage sum at ff, 100 C is 2.60 uW against 1.57 uW), so the
+stretch row `standby` is missed at fast, 110 C. It gates nothing and is listed in signoff/pending.
+At 25 C the whole IP draws 6.6 to 13.6 nA with EN low over the three corners.
 
 ## Scan length
 
@@ -431,10 +432,11 @@ runs), and two cycles cost about 4 nW. In `rtl/seq.sv` the cycle counter is now 
 of the wake and of every slot, so any lengths of 3 cycles or more scan right (a `WakeLast` of 7 to
 30 used to leave `cycle[4:3]` set and abort every scan).
 
-The power at typical, 1.8 V, 25 C (`signoff sim signoff/tcsr.toml power`, routed netlist on
-transistors, working tree of 2026-12-25) is 0.201 uW against 0.371 uW for the 72-cycle scan: one
-scan takes 1.318 nJ and lasts 36.9 us from START to DONE, and the idle IP with EN high draws
-36.2 nW (row `power_goal`, at most 0.25 uW, met).
+The power at typical, 1.8 V, 25 C is 0.181 uW against 0.371 uW for the 72-cycle scan: one scan
+takes 1.317 nJ and lasts 36.9 us from START to DONE, and the idle IP with EN high draws 16.8 nW
+(`power` bench in `.ci/run` on a clean clone of 192b87c, routed netlist on transistors; row
+`power_goal`, at most 0.25 uW, met). Before the bench's drivers moved to their own supply the same
+scan read 0.201 uW with 36.2 nW idle, most of the difference being the bench's CLK buffer.
 
 ### Kickback
 
