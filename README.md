@@ -208,9 +208,9 @@ step needs a `reset`, which reloads the kit models (about 1.5 s a step against 0
 ## CI
 
 `.ci/run` on a clean clone of 192b87c (36-cycle scan, gate-level `power` and `standby`, the
-`settle` bench), with an empty HOME, had run 55 minutes when this was written, with every bench of `tcsr` done (the
-table) and its planted faults and the `test_mux` and `trim_mux` configurations still to come, so
-its verdict and wall time are not recorded here. The build with the stock flow took 3 minutes and
+`settle` bench), with an empty HOME, passed in 4175 s of wall time: SIGNOFF PASS for `sensor`, `test_mux` and
+`trim_mux`, and SIGNOFF OPEN for `tcsr` with 42 of 51 spec items met, every failure on the pending
+list, and 3 of 3 planted faults caught (485 s). The unit tests passed (241). The build with the stock flow took 3 minutes and
 the `sensor` configuration under a minute. In `tcsr`, each bench's span from its first run folder
 to its last written file (minutes, on 8 shared cores; the starts show the scheduling):
 
