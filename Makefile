@@ -9,7 +9,7 @@ SC_HD_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.
 
 SEQ_BUILD := $(BUILD)/seq
 
-.PHONY: all seq seq-cosim seq-params seq-routed supply vref pin-levels layout unit test scan crossings transfer plots check clean
+.PHONY: all seq seq-cosim seq-params seq-routed supply vref pin-levels layout unit test scan crossings process-mc transfer plots check clean
 
 all: seq seq-cosim seq-params seq-routed
 
@@ -95,6 +95,11 @@ CROSSING_BENCHES := ldo_loop buf_loop slope levels trip sensor_slope trim_mux_ta
 crossings: all layout
 	signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 		--out $(BUILD)/signoff/crossings
+
+# DIE-LEVEL PROCESS MONTE CARLO
+# 200 dies at typical, every process term drawn at once with mismatch on top; outside CI
+process-mc: all layout
+	signoff sim runs/process_mc.toml process_mc --corner typical --out $(BUILD)/signoff/process_mc
 
 # TRIP TRANSFER FROM THE MODEL
 # the model bench fits each corner, then the model is trimmed and scanned every 0.1 C; outside CI

@@ -247,8 +247,8 @@ Review of the built IP
 
 The IP signed on commit cc7a55f was worked through with die-level process variation, pin sequences
 that a DRAM controller can produce, ``make scan`` from a fresh clone and the waveforms of scans at
-typical and slow. Rows R21 to R27 are from that review and R31 from the review of the plan for
-the next work.
+typical and slow. Rows R21 to R27 are from that review, R28 to R30 from the review of the
+process-window plan, and R31 from the review of the plan for the next work.
 
 .. list-table::
    :header-rows: 1
@@ -264,8 +264,11 @@ the next work.
        6.82 C sigma at 60 C before trim, 7 searches ended on an end code and 4 dies ended 5.8 to
        19.5 C off after trim. The four bits reach -1.0 to +2.1 sigma.
      - blocker for production
-     - Open. The process-window bench and the widening of the window are the next work.
-     - listed in signoff/pending as ``process_window``
+     - Measured in CI from per-term sensitivities (design notes, Process window): at typical the
+       five main terms give 6.57 C, and the window reaches 0.71 sigma cold and 1.95 sigma hot from
+       the nominal die's code. Three attempts to widen it (M1 wider, RA's make-up, the trim step)
+       are recorded; none held the locked corners' trim margin, so both window rows are listed.
+     - ``process_window`` (rows ``window_cold``, ``window_hot``); ``make process-mc``
    * - R22
      - The ``whole`` bench started the co-simulated sequencer unreset: AEN and AENB both low,
        TEMP 00000, 5.6 to 9 uA with EN low, and a START with EN was lost.
@@ -308,6 +311,34 @@ the next work.
      - Measured: mostly common mode, the difference moves 2 to 6% toward zero at the decision and
        no decision changed (design notes, Kickback). The settle times include the recovery.
      - ``settle`` (row ``settle_margin``), ``trip``
+   * - R28
+     - A matched pfet load for the follower (source on V_LTCSR, gate on a tap) leaves VTEMP's
+       2.1 pF about 130 us to rise at ss, 0 C, drifts about 25 mV over temperature, and takes the
+       follower's temperature coefficient with its threshold, so every core term in C grows 2.1 to
+       2.7 times.
+     - blocker (plan)
+     - Dropped. M3 keeps its current bias, and the window is widened through the spread's own
+       terms.
+     - design notes, Process window
+   * - R29
+     - Centring the window on the process mean puts the fast corner on 0111: the locked corners
+       trim to 1011, 1100 and 0100, slow and fast each three codes from their end.
+     - serious
+     - The window rows are judged from the nominal die's code with ``trim_margin`` held. The
+       attempts show that the terms that shrink a die's spread widen the corners' span, since the
+       kit's corners carry the same terms at 4 to 4.5 sigma.
+     - rows ``window_cold``, ``window_hot``, ``trim_margin``
+   * - R30
+     - Threshold numbers written beside the kit's parameter files are zeroed by models_global.spice
+       without a warning, and the CD and sheet terms keep their first definition, so a die loses
+       terms and its sigma looks small.
+     - serious
+     - Thresholds are written after the header's last include and the parameter files are copied
+       with the die's values as numbers. Unit tests: zero draws give the typical VTEMP and code
+       exactly, +3 sigma of Vth p moves M3's source-gate voltage by 40 to 52 mV, each main term
+       reaches the sensor, one seed repeats, a missing kit parameter file fails. The die run is
+       a make target of 200 dies with mismatch; CI runs the 11 per-term dies.
+     - ``tests/unit/test_die.py``; ``process_window``; ``make process-mc``
    * - R31
      - A 72-cycle scan is nearly all of the power, and the counter relied on wrapping, so a
        shorter wake aborted every scan.

@@ -81,14 +81,18 @@ def comparator_hot(core, celsius, settle=3e-6):
     return level > 0.5 * core.vdd
 
 
-def trip_temperatures(core, code, span=25.0, tolerance=0.02, trips=None):
-    """Each trip temperature at a code, with the buffer and monitor off."""
-    trips = trips or TRIP_INDEX
+def _comparing(core, code, trips):
+    """The core set for decisions at a code, buffer and monitor off; the trips to search."""
     core.set(p_aen=1, p_ben=0)
     core.select_monitor(-1)
     core.select_code(code)
+    return (trips or TRIP_INDEX).items()
+
+
+def trip_temperatures(core, code, span=25.0, tolerance=0.02, trips=None):
+    """Each trip temperature at a code, with the buffer and monitor off."""
     found = {}
-    for trip_c, index in trips.items():
+    for trip_c, index in _comparing(core, code, trips):
         core.select_reference(index)
         found[trip_c] = search.bisect(lambda t: comparator_hot(core, t), trip_c - span, trip_c + span,
                                       tolerance)
@@ -102,3 +106,26 @@ def corner_code(env, work):
                              decks.core_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], work)))
     code, _ = tester_trim(Core(session, float(env["SIGNOFF_VDD"])))
     return code
+
+
+def crossing_hot(core, celsius):
+    """Operating point at a temperature: the sensor under the selected reference."""
+    core.temperature(celsius)
+    found = core.session.op(["v(xcore.vtemp)", "v(xcore.vrefsel)"])
+    return found["v(xcore.vtemp)"] < found["v(xcore.vrefsel)"]
+
+
+def trip_temperatures_bracketed(core, code, span=25.0, bracket=1.0, tolerance=0.1, trips=None):
+    """Each trip at a code: the operating-point crossing first, then the clocked comparator within a
+    bracket about it; a comparator that decides outside the bracket gets the whole span."""
+    found = {}
+    for trip_c, index in _comparing(core, code, trips):
+        core.select_reference(index)
+        static = search.bisect(lambda t: crossing_hot(core, t), trip_c - span, trip_c + span, 0.02)
+        try:
+            found[trip_c] = search.bisect(lambda t: comparator_hot(core, t), static - bracket,
+                                          static + bracket, tolerance)
+        except search.SearchError:
+            found[trip_c] = search.bisect(lambda t: comparator_hot(core, t), trip_c - span, trip_c + span,
+                                          tolerance)
+    return found

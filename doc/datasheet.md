@@ -335,17 +335,38 @@ leaves a wide margin.
 
 ## Process window covered by the trim
 
-The trim covers parts whose nfet, pfet and resistors move together, as in the three corners
-above and the 30 mismatch samples. In CI's draw of those samples every trip holds its limit with
-at least 1.9 C to spare, and the trim code ends at least three codes from either end. These
-margins belong to that draw. Another draw of 30 samples (seed 7) at the fast corner, run on
-cc7a55f for the design review (Design review of the architecture, Review of the built brief,
-R26), left 1.38 C to spare and ended one code from the end, so mismatch can take up nearly all
-of the three codes.
+The trim covers about three dies in four of the kit's process statistics. `make process-mc` on
+e342a26 drew 200 dies at typical, each with every process term of the kit's statistics block and
+its own mismatch, trimmed each at 60 C and found its trips (sensor and muxes extracted):
 
-It does not cover a skew between nfet and pfet or between transistors and resistors. At the
-crossings the trim search ends on an end code and the trips after trim are off by 13 to 21 C
-(`crossing` bench, sensor extracted, signoff sim on 734cf99):
+| Figure | 200 dies |
+|---|---|
+| Untrimmed reading at 60 C | mean -4.2 C, sigma 6.4 C |
+| Trim search on 1000 or 0111 (rejected) | 53 dies (26.5%) |
+| Trimmed inside the range, every trip within its limit | 147 dies (73.5%) |
+| Worst trip error of those | 2.85 C |
+| Worst trip error of a die on an end code | 14.1 C |
+
+No die whose search ended inside the range missed a trip limit. The window is set by the sensor's
+process terms, each the change of the untrimmed reading for one sigma of the kit's statistics
+(`process_window` in `.ci/run` on a clean clone of 5ea5f5a, sensor and muxes extracted): the pfet threshold +3.9 C (M3's source-gate voltage), the res_high_po
+sheet -3.8 C (RA against M1), active CD +3.0 C (M1's width), the nfet threshold +1.9 C and poly CD
+-1.0 C. The four bits span about 17.5 C, and the typical part trims to 1100, so the trim reaches
+0.71 sigma toward cold and 1.95 sigma toward hot from it. It cannot be moved toward the process
+mean, because the slow and fast corners must each keep three codes to their end (design notes,
+Process window).
+
+At the locked corners mismatch alone moves the code by about 0.9 codes. In CI's draw of 30
+samples every trip holds its limit with at least 1.9 C to spare. Another draw of 30 samples (seed
+7) at the fast corner, run on cc7a55f for review R26, left 1.38 C to spare and ended one code from
+the end, so mismatch can take up nearly all of the three codes that the corners keep.
+
+The production screen is the one of the Trim procedure: a part whose search ends on 1000 or 0111
+is rejected. Most rejects read cold (45 of the 53 ended on 1000).
+
+The trim does not cover a skew between nfet and pfet or between transistors and resistors as
+large as the kit's named crossings. There the search ends on an end code and the trips after trim
+are off by 13 to 21 C (`crossing` bench, sensor extracted, signoff sim on 734cf99):
 
 | Crossing | Code | Worst trip error after trim |
 |---|---|---|
@@ -354,8 +375,7 @@ crossings the trim search ends on an end code and the trips after trim are off b
 | sf transistors, 1.62 V | 1000 | +20.7 C |
 | fs transistors, 1.62 V | 0111 | -13.5 C |
 
-These rows are open and listed in signoff/pending with their attempts. A part whose trim ends
-on 1000 or 0111 must be rejected (see Trim procedure).
+These rows, and the two window rows, are open and listed in signoff/pending with their attempts.
 
 ## Area
 

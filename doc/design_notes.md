@@ -252,6 +252,155 @@ the window no longer sits on the slope peak. The comparator still decides right 
 sees, but at fs, 110 C with 25 mV of margin below the lowest one, against 50 mV. These misses
 follow from R14 and are listed together in signoff/pending (`crossings_levels`).
 
+## Process window
+
+The locked corners move nfet, pfet and resistors together and sit well outside the kit's own
+process statistics. A die moves each of them by a little, and apart. We judge the trim against
+die-level spread with the sigmas of the kit's statistics block (combined/continuous
+models_global.spice): Vth 6 mV for the nfet and 9 mV for the pfet, poly CD 1.5 nm, active CD 5 nm,
+res_high_po sheet 3.5% with every instance of a die together, and the smaller head, res_generic_po
+sheet, junction and capacitor terms.
+
+### Method
+
+`benches/tcsrlib/die.py` writes one die into a copy of the corner header. The kit's threshold
+terms are set to 0 in models_global.spice, after the parameter files, so a die's thresholds go
+after the header's last include. The CD, sheet, junction and capacitor terms are written as
+`{NOM+corner_factor*X}` in the kit's parameter files, and ngspice keeps the first definition of
+such a parameter, so a later `.param` of the same name changes nothing (checked on the CD and sheet
+terms). Those files are copied into the run folder with the die's values written in as numbers.
+The unit tests check that a die with every draw at zero gives the typical VTEMP and trim code to
+the last digit, that +3 sigma of the pfet threshold moves M3's source-gate voltage by 40 to 52 mV
+(the kit scales the term by 1.71 at 0.25 um), and that each main term reaches the sensor.
+
+The `process_window` bench runs the tester's trim at 60 C on the nominal die and on each of the five
+main terms at plus and minus one sigma, one worker a die. A die's untrimmed reading is its ATEST
+reading at code 0000 minus the tester's target, over the reading's slope from 50 to 70 C (positive
+reads hot). Each term is half the difference of its two dies, sigma is their root sum of squares,
+and each window is the codes from the nominal die's code to the end, times the mean trim step, over
+sigma. The bench runs the tester's code search but no trip search after it: the window needs only
+each die's code and untrimmed reading, and a trip search would add about 2.7 core-minutes a die
+(the trips of dies after trim are in the 200-die run below). It costs about 5 core-minutes (41 s
+on 8 cores, one minute in CI).
+
+### The design as built
+
+`signoff sim` of `process_window` at each corner on e342a26 (typical with the sensor and muxes
+extracted; slow and fast on the schematic, which gave the same typical figures to 0.001 C):
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| Vth n (C a sigma) | +1.95 | +2.24 | +1.74 |
+| Vth p | +3.89 | +3.98 | +3.81 |
+| poly CD | -1.00 | -0.73 | -1.39 |
+| active CD | +2.96 | +3.54 | +2.55 |
+| res_high_po sheet | -3.80 | -4.10 | -3.58 |
+| root sum of squares | 6.57 | 7.12 | 6.23 |
+| untrimmed reading at 60 C | -4.35 | -6.33 | +3.94 |
+| trim code | 1100 | 1011 | 0100 |
+| trim step | 1.165 | 1.306 | 1.078 |
+
+At typical the window reaches 0.71 sigma cold and 1.95 sigma hot, against 2 sigma each (rows
+`window_cold` and `window_hot`, both listed). The cold side is short because the locked corners fix
+the window. Slow and fast each trim exactly three codes from their end, so the whole span and both
+margins take 15 of the 16 codes, and the nominal die is left four codes from 1000.
+
+### Attempts
+
+Attempts 1 and 2 ran `process_window` on the schematic and attempt 3 with the sensor extracted, each at the three corners from scratch copies of the tree of e342a26; "slow" and "fast" are the
+locked corners' trim codes, which `trim_margin` holds three codes from either end.
+
+| | as built | 1: M1 wider | 2: RA half res_generic_po | 3: trim step 3.7% wider |
+|---|---|---|---|---|
+| Vth n | +1.95 | +1.32 | +1.98 | +1.95 |
+| Vth p | +3.89 | +3.67 | +3.98 | +3.89 |
+| poly CD | -1.00 | -0.93 | -2.12 | -1.00 |
+| active CD | +2.96 | +1.19 | +3.01 | +2.96 |
+| res_high_po sheet | -3.80 | -3.75 | -1.57 | -3.80 |
+| res_generic_po sheet | | | -1.65 | |
+| sigma | 6.57 | 5.61 | 6.20 | 6.57 |
+| typical code, mean | 1100, -4.35 C | 1100, -4.45 C | 1100, -4.93 C | 1101, -4.37 C |
+| slow code, mean | 1011, -6.33 C | 1000, -16.29 C | 1000, -12.38 C | 1011, -6.36 C |
+| fast code, mean | 0100, +3.94 C | 0111, +12.00 C | 0110, +5.75 C | 0100, +3.92 C |
+| window cold, hot (sigma) | 0.71, 1.95 | 0.84, 2.32 | 0.76, 2.10 | 0.92, 1.84 |
+
+1. Active CD (2.96 C a sigma with M1 at 0.42 um). M1 became three 1.205/12 um devices in series,
+   one 1.205/36 um, since no nfet_01v8 bin reaches 24 um. The width was set so that the typical
+   part still trims to 1100 (1.18 um gave 1111 and 1.22 um 1011). Active CD fell to 1.19 C and Vth
+   n to 1.32 C, and the hot window passed at 2.32 sigma. But the locked slow and fast corners
+   moved to 1000 and 0111. The kit's ss and ff corners move active CD by +-22.5 nm (4.5 sigma) and
+   poly CD by +-5.5 nm. At VGS 1.23 V and VDS 50 mV the 0.42/12 um device loses 14% of its current
+   at ss and gains 15% at ff, the 1.205/12 um device 7% each way. That change of M1 offsets most of
+   the rest of the corner's shift, which is the cancellation the level plan relies on. The drawn
+   stack (layout by a helper in a scratch copy, DRC and LVS clean, `sensor_match` 0.019 mV) also
+   put the fast slope at -4.045 mV/C, past the -4.0 limit. 0.7/20 um and two 0.84/12 um devices in
+   series gave 1.89 and 1.57 C of active CD, and two 0.83/12 um devices 1000 and 0111 at slow and
+   fast. Not kept.
+2. Resistor term (-3.80 C a sigma). V_NODE follows RA against M1's channel, and M1 is already as
+   linear as a resistor at this point (its conductance times RA is 1.33, the same as a linear
+   divider at 0.6 V of 1.4 V), so more overdrive cannot lower the term. Within a die the two poly
+   resistors vary apart, so five of RA's ten high_po segments went to fifteen res_generic_po
+   segments of 0.5/159 um (267 kohm). The high_po term fell to 1.57 C and the generic sheet added
+   1.65 C. But poly CD narrows the 0.5 um generic segments (4 CD over the width, 1.2% a sigma) and
+   doubled that term, and at the slow corner the generic segments rise 15.4% with the resistor
+   corner and 4.4% more with ss's poly CD, so slow moved to 1000. With M1 of attempt 1 as well,
+   sigma was 5.14 C (six terms) and the corners again trimmed to the end codes. Not kept.
+3. The fast corner's resistor term. The kit's low resistors (-14.8% of sheet, 4.2 sigma) read
+   about +16 C at fast, and the slow corner's high resistors with ss transistors partly cancel it,
+   so the slow to fast span is 10.3 C, or 9 codes. The window can move toward the process mean only
+   by the codes this span gives back, and no change that lowers the die terms (attempts 1 and 2)
+   lowered it: both widened it, because the kit's corners carry the same terms at 4 to 4.5 sigma.
+   With the span fixed, the trim step is the remaining lever. The 15 sections of the trim string
+   went from 2.857 to 3.0 um with RTOP and RBOT shortened to hold the centre. The step grew 3.7%
+   (1.165 to 1.208 C) and the corners stayed on 1011 and 0100, but the typical part moved to 1101,
+   so the hot window fell to 1.84 sigma. The slope rows held (`slope` with the sensor extracted:
+   `slope_trim_change` 1.57, 1.76 and 1.82% at typical, slow and fast, from 1.49 to 1.74%). Not
+   kept, since neither window row passed and the wider step costs slope change across the codes.
+
+Both rows at 2 sigma need the window of 15 codes to span 4 sigma, or a die sigma near 4.4 C at this
+step, less than the pfet threshold and resistor terms alone (5.4 C). The pfet term is the
+follower's source-gate voltage, which also gives most of the temperature slope (review R28), and
+the resistor term is the ratio of RA to M1, which also gives the first stage's signal. Both rows
+stay listed with the figures of the design as built.
+
+### 200 dies
+
+`make process-mc` on e342a26 (sensor and muxes extracted, typical header, 1.8 V) drew every term
+of the statistics block at once for 200 dies, with seeds 1 to 200 for both the process draws and
+the mismatch. Dies 1 to 30 therefore carry the mismatch of the `trip` bench's 30 samples. Each die
+was trimmed by the tester's search at 60 C, and its trips were then found with the comparator
+clocked, each search bracketed by the operating-point crossing (below). The run took 60 minutes on
+6 workers (352 core-minutes), with other scratch runs sharing the machine for the first half hour.
+
+| figure | 200 dies |
+|---|---|
+| untrimmed reading at 60 C | mean -4.22 C, sigma 6.41 C, -22.5 to +14.1 C |
+| searches ending on an end code | 53 (45 on 1000, 8 on 0111) |
+| dies with a trip outside its limit after trim | 27, every one on an end code |
+| worst trip error after trim | +14.13 C (on an end code); 2.85 C among the dies trimmed inside the range |
+| dies trimmed inside the range with every trip within its limit | 147 (73.5%) |
+| of those, every trip within 2 C | 144 |
+
+The sigma of 6.41 C, with every term and mismatch, agrees with the bench's root sum of squares of
+the five main terms, 6.57 C, within 2.4%, and the mean with the nominal die's -4.35 C. With 200
+dies the sigma is uncertain by about 5%. The first 30 dies had 7 searches on an end code and 4
+failing dies, as the 40 dies of review R21 had. The trim covers about three dies in four: a die
+whose search ends inside the range holds every trip limit, and a die whose search ends on 1000
+or 0111 is off by up to 14 C and must be screened out (datasheet, Trim procedure).
+
+### Trip search
+
+The `trip` bench and `make process-mc` first find each trip's operating-point crossing of VTEMP
+and VREFSEL to 0.02 C, then bisect with the comparator clocked within 1 C of it, to 0.05 C in
+`trip` and 0.1 C here. A comparator that decides outside that bracket gets the whole span. After
+trim a trip then takes 8 transients where the plain bisection over 50 C took 14. The saving is
+small, because the twelve operating points of each crossing cost nearly as much as the transients
+they replace: `signoff sim` of `trip` at typical without samples took 208 s against 216 s for the
+plain bisection of 923501e, run side by side on an otherwise idle machine on 5ea5f5a. The trips
+agreed within 0.065 C (-0.233, -0.435, -0.366, -0.342 and -0.336 C against -0.189, -0.421,
+-0.372, -0.360 and -0.287 C). Fewer operating points a crossing, or a crossing interpolated from
+two of them, is the next lever on the bench's cost.
+
 ## Drawn core
 
 The sensor, the trim mux and the test mux are drawn by `layout/sensor.py`, `layout/trim_mux.py` and
@@ -530,6 +679,18 @@ Magic's DRC.
   (Trim margin).
 - Attempts 2 and 3 on the crossing rows (M3 narrower, M3 longer) did not bring the crossings near
   the trip limits, and attempt 3 moved VTEMP past the level table. Neither was kept (Crossings).
+- Attempt 1 of the process window first asked for M1 at 0.84/24 um, and ngspice stopped with
+  "could not find a valid modelname": no nfet_01v8 bin is longer than 20 um. The attempt used three
+  12 um devices in series instead.
+- Drawn in a scratch copy, the 1.205 um stack put the centred contact cuts 2.5 nm off the 5 nm
+  grid, and the first DRC failed li.5 and m1.5 with 0.175 um cuts. `cut_positions` in
+  `layout/sensor.py` centres cuts without snapping each centre, which only a width off the 10 nm
+  grid exposes. The scratch copy snapped the centres; the kept layout has no such width.
+- A probe deck with every process term written after the header's last include moved the
+  thresholds, but poly CD, active CD and both poly sheets moved nothing: ngspice keeps the first
+  definition of the kit's `{NOM+corner_factor*X}` parameters. The die writer therefore copies the
+  parameter files with the values in place, and a unit test checks that each main term reaches the
+  sensor.
 
 ### Comparator
 - A NAND hold latch driven straight from the StrongARM outputs gave alternating decisions and a
@@ -653,6 +814,8 @@ Magic's DRC.
   file, and vvp exited 255. The wrapper failed on it, and the path is now absolute.
 - EN set to 0 in its declaration never resets the flops in Icarus, because the clear acts on the
   falling edge of EN. The bench drives EN from unknown to 0, as a power-up does.
+- The first summary of `make process-mc` divided by the die count less one and crashed on a
+  single die; its unit test caught it, and the summary now needs two dies or fails plainly.
 - The first STA script of the flow took the result of `all_registers -async_pins` through
   `get_pins`, which stopped with STA-0100. The first SDC left TRIM without an input delay, so
   TSEL and TSELB were unconstrained. TRIM now has an input delay of 0, and `check_setup` is clean.
