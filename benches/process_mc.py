@@ -40,7 +40,7 @@ def run_die(seed, header_path, netlist, work, vdd):
     session.load(decks.write(os.path.join(folder, "core.sp"), decks.core_deck(header, netlist, folder)))
     core = trimsearch.Core(session, vdd)
     result = window.read_die(core)
-    trips = trimsearch.trip_temperatures_bracketed(core, result["code"], span=40.0)
+    trips = trimsearch.trip_temperatures(core, result["code"], span=40.0, tolerance=0.1)
     result["errors_c"] = {f"{trip_c:g}": found - trip_c for trip_c, found in trips.items()}
     result["seed"] = seed
     result["draws"] = die.draw(seed)

@@ -27,14 +27,13 @@ def main():
 
     # TRIPS AFTER TRIM
     errors = {}
-    # the operating-point crossing brackets each clocked search, which then takes 8 transients, not 14
-    for trip_c, found in trimsearch.trip_temperatures_bracketed(core, code, tolerance=0.05).items():
+    for trip_c, found in trimsearch.trip_temperatures(core, code, tolerance=0.05).items():
         errors[trip_c] = found - trip_c
         print(f"err{int(trip_c)}_c = {errors[trip_c]:.3f}")
     print(f"err_worst_c = {fit.worst(list(errors.values())):.3f}")
 
     # BEFORE TRIM
-    untrimmed = trimsearch.trip_temperatures_bracketed(core, 0, span=30.0, tolerance=0.1)
+    untrimmed = trimsearch.trip_temperatures(core, 0, span=30.0, tolerance=0.1)
     print(f"pretrim_worst_c = {fit.worst([t - c for c, t in untrimmed.items()]):.3f}")
 
 

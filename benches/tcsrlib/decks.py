@@ -48,7 +48,11 @@ def core_deck(header, netlist, work, clock_at=CLOCK_AT, drives=None):
     unknown = set(drives) - {param for _, _, param in SELECTS}
     if unknown:
         raise ValueError(f"no select {sorted(unknown)}")
-    lines = ["* analog core with tied selects"] + includes(header, netlist, work)
+    lines = ["* analog core with tied selects",
+             "* reltol 1e-4 holds VTEMP - VREFSEL to about 0.1 mV (0.03 C): at the default 1e-3 an",
+             "* operating point could stop a millivolt off, by its starting guess, and move a trip",
+             "* by up to 0.4 C with the searches' order (design notes, Trip search)",
+             ".option reltol=1e-4"] + includes(header, netlist, work)
     lines += ["", "* SELECT DRIVERS",
               "* each tie source sits at VDD or 0; the benches move them with alter"]
     params = " ".join(f"{param}=0" for _, _, param in SELECTS)

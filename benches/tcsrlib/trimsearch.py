@@ -6,6 +6,8 @@ from .ngspice import Session, SimulationError
 
 TRIM_TEMPERATURE = 60.0
 TRIP_INDEX = {10.0: 0, 35.0: 1, 85.0: 2, 95.0: 3, 105.0: 4}
+# the operating-point crossing to 5 mC, a tenth of the finest clocked tolerance (0.02 C)
+STATIC_TOLERANCE_C = 0.005
 
 
 class Core:
@@ -90,12 +92,19 @@ def _comparing(core, code, trips):
 
 
 def trip_temperatures(core, code, span=25.0, tolerance=0.02, trips=None):
-    """Each trip temperature at a code, with the buffer and monitor off."""
+    """Each trip temperature at a code, buffer and monitor off: the operating-point crossing of VTEMP
+    and VREFSEL by secant steps (about four operating points), then the clocked comparator confirms
+    it with its offset and kickback, two transients half a tolerance either side of the crossing
+    moved by the offset that the trip before showed; where they disagree the search widens."""
     found = {}
+    offset = 0.0
     for trip_c, index in _comparing(core, code, trips):
         core.select_reference(index)
-        found[trip_c] = search.bisect(lambda t: comparator_hot(core, t), trip_c - span, trip_c + span,
-                                      tolerance)
+        static = search.falling_root(lambda t: crossing_margin(core, t), trip_c - span, trip_c + span,
+                                     trip_c - 1.0, trip_c + 1.0, STATIC_TOLERANCE_C)
+        found[trip_c] = search.confirm(lambda t: comparator_hot(core, t), static + offset,
+                                       trip_c - span, trip_c + span, tolerance)
+        offset = found[trip_c] - static
     return found
 
 
@@ -108,24 +117,8 @@ def corner_code(env, work):
     return code
 
 
-def crossing_hot(core, celsius):
-    """Operating point at a temperature: the sensor under the selected reference."""
+def crossing_margin(core, celsius):
+    """Operating point at a temperature: VTEMP less the selected reference, falling as it warms."""
     core.temperature(celsius)
     found = core.session.op(["v(xcore.vtemp)", "v(xcore.vrefsel)"])
-    return found["v(xcore.vtemp)"] < found["v(xcore.vrefsel)"]
-
-
-def trip_temperatures_bracketed(core, code, span=25.0, bracket=1.0, tolerance=0.1, trips=None):
-    """Each trip at a code: the operating-point crossing first, then the clocked comparator within a
-    bracket about it; a comparator that decides outside the bracket gets the whole span."""
-    found = {}
-    for trip_c, index in _comparing(core, code, trips):
-        core.select_reference(index)
-        static = search.bisect(lambda t: crossing_hot(core, t), trip_c - span, trip_c + span, 0.02)
-        try:
-            found[trip_c] = search.bisect(lambda t: comparator_hot(core, t), static - bracket,
-                                          static + bracket, tolerance)
-        except search.SearchError:
-            found[trip_c] = search.bisect(lambda t: comparator_hot(core, t), trip_c - span, trip_c + span,
-                                          tolerance)
-    return found
+    return found["v(xcore.vtemp)"] - found["v(xcore.vrefsel)"]
