@@ -336,7 +336,7 @@ leaves a wide margin.
 ## Process window covered by the trim
 
 The trim covers about three dies in four of the kit's process statistics. `make process-mc` on
-e342a26 drew 200 dies at typical, each with every process term of the kit's statistics block and
+a40064d drew 200 dies at typical, each with every process term of the kit's statistics block and
 its own mismatch, trimmed each at 60 C and found its trips (sensor and muxes extracted):
 
 | Figure | 200 dies |
@@ -344,7 +344,7 @@ its own mismatch, trimmed each at 60 C and found its trips (sensor and muxes ext
 | Untrimmed reading at 60 C | mean -4.2 C, sigma 6.4 C |
 | Trim search on 1000 or 0111 (rejected) | 53 dies (26.5%) |
 | Trimmed inside the range, every trip within its limit | 147 dies (73.5%) |
-| Worst trip error of those | 2.85 C |
+| Worst trip error of those | 2.34 C |
 | Worst trip error of a die on an end code | 14.1 C |
 
 No die whose search ended inside the range missed a trip limit. The window is set by the sensor's

@@ -280,13 +280,12 @@ reads hot). Each term is half the difference of its two dies, sigma is their roo
 and each window is the codes from the nominal die's code to the end, times the mean trim step, over
 sigma. The bench runs the tester's code search but no trip search after it: the window needs only
 each die's code and untrimmed reading, and a trip search would add about 2.7 core-minutes a die
-(the trips of dies after trim are in the 200-die run below). It costs about 5 core-minutes (41 s
-on 8 cores, one minute in CI).
+(the trips of dies after trim are in the 200-die run below). It costs about 1.3 core-minutes (12 to 17 s on 8 cores, `signoff sim` at each corner on a40064d).
 
 ### The design as built
 
-`signoff sim` of `process_window` at each corner on e342a26 (typical with the sensor and muxes
-extracted; slow and fast on the schematic, which gave the same typical figures to 0.001 C):
+`signoff sim` of `process_window` at each corner on a40064d (sensor and muxes extracted; the same
+figures as an earlier session's runs on a commit that did not land):
 
 | figure | typical | slow | fast |
 |---|---|---|---|
@@ -307,7 +306,7 @@ margins take 15 of the 16 codes, and the nominal die is left four codes from 100
 
 ### Attempts
 
-Attempts 1 and 2 ran `process_window` on the schematic and attempt 3 with the sensor extracted, each at the three corners from scratch copies of the tree of e342a26; "slow" and "fast" are the
+Attempts 1 and 2 ran `process_window` on the schematic and attempt 3 with the sensor extracted, each at the three corners from scratch copies of the tree of e342a26, a commit of an earlier session that did not land (d2aba6d holds its work); "slow" and "fast" are the
 locked corners' trim codes, which `trim_margin` holds three codes from either end.
 
 | | as built | 1: M1 wider | 2: RA half res_generic_po | 3: trim step 3.7% wider |
@@ -365,21 +364,23 @@ stay listed with the figures of the design as built.
 
 ### 200 dies
 
-`make process-mc` on e342a26 (sensor and muxes extracted, typical header, 1.8 V) drew every term
+`make process-mc` on a40064d (sensor and muxes extracted, typical header, 1.8 V) drew every term
 of the statistics block at once for 200 dies, with seeds 1 to 200 for both the process draws and
 the mismatch. Dies 1 to 30 therefore carry the mismatch of the `trip` bench's 30 samples. Each die
 was trimmed by the tester's search at 60 C, and its trips were then found with the comparator
-clocked, each search bracketed by the operating-point crossing (below). The run took 60 minutes on
-6 workers (352 core-minutes), with other scratch runs sharing the machine for the first half hour.
+clocked, to 0.1 C, by the search below. The run took 550 s on 6 workers (53 core-minutes) on an
+otherwise idle machine. An earlier session ran it on a commit that did not land, with the
+bracketed search and the default reltol, in 60 minutes; it gave the same counts, and a worst
+in-range error of 2.85 C where this run gives 2.34 C.
 
 | figure | 200 dies |
 |---|---|
-| untrimmed reading at 60 C | mean -4.22 C, sigma 6.41 C, -22.5 to +14.1 C |
+| untrimmed reading at 60 C | mean -4.23 C, sigma 6.41 C, -22.5 to +14.1 C |
 | searches ending on an end code | 53 (45 on 1000, 8 on 0111) |
 | dies with a trip outside its limit after trim | 27, every one on an end code |
-| worst trip error after trim | +14.13 C (on an end code); 2.85 C among the dies trimmed inside the range |
+| worst trip error after trim | +14.09 C (on an end code); 2.34 C among the dies trimmed inside the range |
 | dies trimmed inside the range with every trip within its limit | 147 (73.5%) |
-| of those, every trip within 2 C | 144 |
+| of those, every trip within 2 C | 145 |
 
 The sigma of 6.41 C, with every term and mismatch, agrees with the bench's root sum of squares of
 the five main terms, 6.57 C, within 2.4%, and the mean with the nominal die's -4.35 C. With 200
@@ -390,16 +391,43 @@ or 0111 is off by up to 14 C and must be screened out (datasheet, Trim procedure
 
 ### Trip search
 
-The `trip` bench and `make process-mc` first find each trip's operating-point crossing of VTEMP
-and VREFSEL to 0.02 C, then bisect with the comparator clocked within 1 C of it, to 0.05 C in
-`trip` and 0.1 C here. A comparator that decides outside that bracket gets the whole span. After
-trim a trip then takes 8 transients where the plain bisection over 50 C took 14. The saving is
-small, because the twelve operating points of each crossing cost nearly as much as the transients
-they replace: `signoff sim` of `trip` at typical without samples took 208 s against 216 s for the
-plain bisection of 923501e, run side by side on an otherwise idle machine on 5ea5f5a. The trips
-agreed within 0.065 C (-0.233, -0.435, -0.366, -0.342 and -0.336 C against -0.189, -0.421,
--0.372, -0.360 and -0.287 C). Fewer operating points a crossing, or a crossing interpolated from
-two of them, is the next lever on the bench's cost.
+The searches of `trip`, `trip_supply`, `crossing`, `trip_vref`, `model` and `make process-mc`
+find each trip in two steps. Secant steps on VTEMP - VREFSEL from operating points 1 C either side
+of the trip find its static crossing to 5 mC, in three or four operating points (the bisection
+over 50 C took fourteen). Then two clocked transients, half a tolerance either side of that
+crossing moved by the comparator offset that the trip before showed, confirm the decision; where
+they disagree, steps that double move away until the decision turns, and bisection closes that
+bracket. A trip after trim then costs two transients, the first trip of a set about ten.
+
+**Failure: trips moved with the order of the searches.** Comparing the old and the new search on
+one deck (sample 21 of `trip` at typical) gave trips up to 0.4 C apart, more than either search's
+tolerance. Cause: at ngspice's default reltol of 1e-3 an operating point may stop about 1 mV
+(0.25 C) from the solution, and where it stops depends on its starting guess, the solution of the
+analysis before. The 2 pF comparator inputs behind up to 350 kohm then carry part of that error
+through the 2 us before the clock edge. At code 0 with the 35 C tap, a transient at 39.333 C read
+cold after one at 39.233 C and hot after an operating point at 39.333 C, and a sweep upward turned
+over at 39.22 C. Fix: the core deck runs at reltol 1e-4. Upward and downward sweeps then turn over
+between 39.30 and 39.32 C at 1e-4 and at 1e-5, and sample 21's trips at 1e-4 lie within 0.012 C
+of those at 1e-5 and 1e-6 (its 10 C trip moved from 12.12 to 11.65 C). Operating points and
+transients cost about the same at 1e-4; at 1e-5 the search took 25% longer. Scratch runs of the
+deck from `trip`'s run folders on the tree of a40064d, in a Python session with the kit's start-up
+lines.
+
+`signoff sim signoff/tcsr.toml trip` at each corner on the tree of a40064d, one at a time on the
+idle machine (8 cores, sensor and muxes extracted), against typical on d2aba6d:
+
+| | typical, d2aba6d | typical | slow | fast |
+|---|---|---|---|---|
+| trips after trim (C) | -0.233, -0.435, -0.366, -0.342, -0.336 | -0.196, -0.374, -0.390, -0.365, -0.334 | -0.902, -0.849, +0.236, +0.491, +0.728 | -0.156, +0.315, -0.115, -0.285, -0.456 |
+| worst of 30 samples (C) | +2.124 (sample 21) | +1.654 (sample 21) | +2.303 (sample 21) | -1.696 (sample 2) |
+| wall time, CPU time | 297 s, 2239 s | 145 s, 1018 s | 137 s, 982 s | 169 s, 1237 s |
+
+Of the 2.2-fold saving, the search gives most: on one deck, run alone, the search after trim took
+8.3 s with 14 transients and 15 operating points against 28.7 s with 40 and 70, and the untrimmed
+one 8.3 s against 25.4 s. The tester's trim (18 operating points through the buffer, about 5 s) is
+now a sixth of a run. The same tree gave `crossing` in 79 s, `trip_supply` at typical in 47 s and
+`model` at typical in 92 s, each met or missed as before (the crossings moved by at most 0.15 C,
+all still listed).
 
 ## Drawn core
 
