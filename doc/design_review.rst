@@ -347,3 +347,29 @@ process-window plan, and R31 from the review of the plan for the next work.
        parameters of ``rtl/seq.sv`` (6 and 6, a 36-cycle scan) set from the ``settle`` bench; the
        reference mux gates widened to 4/0.15 um; the model's wake has a fitted delay.
      - rows ``settle_margin``, ``power``, ``power_goal``; ``seq_tb``; ``whole``
+
+Review of the shorter scan
+--------------------------
+
+The IP at commit 923501e was worked through with CI on a clean clone, the ``power`` bench at the
+fast corner, scans at a smaller time step and test mode entered in the middle of a scan. R33 is
+covered here; the rows on power across the range follow with the early-stop scan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33
+     - CI's time was recorded from a machine that ran other simulations at the same time, and the
+       ``trip`` bench's searches took most of CI's core-minutes (about 110 transients a sample).
+     - minor
+     - The trip search takes the crossing from three or four operating points and confirms it
+       with two clocked decisions (design notes, Trip search). CI is timed alone on a clean clone
+       and the README records its wall time and each bench's run-minutes: 975 s and 95
+       core-minutes on 745e399, ``trip`` 21 run-minutes.
+     - README, CI

@@ -26,30 +26,37 @@ CLK 1 MHz, START, EN -> seq (clock gate, wake, reference stepping, latching, tes
 
 ## Results
 
-This work measures the trim's process window in CI and records a 200-die process Monte Carlo.
-The `process_window` bench writes die-level process terms at the sigmas of the kit's statistics
-into a copy of the typical header and runs the tester's trim on the nominal die and on each of the
-five main terms at plus and minus one sigma (design notes, Process window). From `.ci/run` on a
-clean clone of 5ea5f5a with an empty HOME (sensor, trim mux and test mux extracted):
+This work measures the trim's process window in CI, records a 200-die process Monte Carlo, and
+makes the trip search about 2.2 times cheaper. The `process_window` bench writes die-level process
+terms at the sigmas of the kit's statistics into a copy of the typical header and runs the tester's
+trim on the nominal die and on each of the five main terms at plus and minus one sigma (design
+notes, Process window). From `.ci/run` on a clean clone of 745e399 with an empty HOME (sensor, trim
+mux and test mux extracted):
 
 | Row | Bench | Figure | Limit | Status |
 |---|---|---|---|---|
 | `window_cold` | `process_window` | 0.71 sigma (code 1100, 4 codes of 1.165 C over 6.566 C) | at least 2 | missed (listed, three attempts) |
 | `window_hot` | `process_window` | 1.952 sigma (11 codes) | at least 2 | missed (listed, three attempts) |
-| `trip10` to `trip105` | `trip` | -0.917 C at slow (10 C trip) | ±3 C, ±4 C outer | met |
-| `trip_mismatch` | `trip` | 2.124 C, typical sample 21 | ±5 C | met |
+| `trip10` to `trip105` | `trip` | -0.902 C at slow (10 C trip), range -0.902 to 0.728 C | ±3 C, ±4 C outer | met |
+| `trip_mismatch` | `trip` | 1.654 C, typical sample 21 | ±5 C | met |
 | `trim_margin` | `trip` | 3 codes at slow and fast | at least 3 | met |
+| `supply_trip10` to `supply_trip105` | `trip_supply` | 1.02 C at slow (105 C trip) | ±3 C, ±4 C outer | met |
+| `model` | `model` | 1.033 mV at fast | ±3 mV | met |
 
 Per sigma the untrimmed reading moves by +3.89 C (Vth p), -3.80 C (res_high_po sheet), +2.96 C
 (active CD), +1.95 C (Vth n) and -1.00 C (poly CD), 6.57 C in all. `make process-mc` (200 dies,
-every term at once, mismatch on top, on e342a26) gave a sigma of 6.41 C: 53 searches ended on an
+every term at once, mismatch on top, on a40064d) gave a sigma of 6.41 C: 53 searches ended on an
 end code, and every die trimmed inside the range held every trip limit (147 of 200). Three
 attempts to widen the window (M1 wider, RA partly res_generic_po, a wider trim step) each failed a
-locked row or the window rows and were not kept. The `trip` bench now brackets each clocked search
-with the operating-point crossing. Against the clean-clone run of 192b87c below, the 10 C trip at
-slow moved from -0.873 to -0.917 C and the 35 C trip at slow from -0.873 to -0.793 C, and the
-mismatch row from 2.094 to 2.124 C. The rows of that table that this work did not touch gave the
-same figures.
+locked row or the window rows and were not kept.
+
+Each trip search now finds the operating-point crossing of VTEMP and VREFSEL by secant steps and
+confirms it with two clocked decisions, and the core deck runs at reltol 1e-4. At the default
+reltol an operating point could stop up to a millivolt off by its starting guess, which moved a trip
+by up to 0.4 C with the order of the searches (design notes, Trip search). Against the clean-clone
+run of 192b87c below, the 10 C trip at slow moved from -0.873 to -0.902 C, the mismatch row from
+2.094 to 1.654 C (sample 21's 10 C trip, the one that moved 0.4 C) and the worst supply row from
+1.093 to 1.02 C. The rows of that table that this work did not touch gave the same figures.
 
 This work shortened the scan to 36 cycles, widened the reference mux and moved `power` and
 `standby` onto the routed sequencer on transistors. The rows it touched, from `.ci/run` on a
@@ -189,7 +196,7 @@ All four were caught in CI on a clean clone of 687c1cc.
 | `make seq`, `make seq-cosim` | gate netlist of the sequencer on kit cells, and its co-simulation view |
 | `make seq-routed` | the sequencer through the stock flow (`build/flow`), and its routed netlist on kit cells for `power` and `standby` |
 | `make seq-params` | the wake and slot lengths of `rtl/seq.sv`, for the benches that count a scan's cycles |
-| `make process-mc` | 200 dies at typical, every process term of the kit's statistics drawn at once with mismatch on top, each trimmed and its trips found (`runs/process_mc.toml`), outside CI; takes about an hour on 6 cores |
+| `make process-mc` | 200 dies at typical, every process term of the kit's statistics drawn at once with mismatch on top, each trimmed and its trips found (`runs/process_mc.toml`), outside CI; takes about 10 minutes on 6 cores |
 | `make transfer` | fits the model at typical, slow and fast (`model` bench), trims it at 60 C and scans every 0.1 C from 0 to 110 C; writes `doc/trip_transfer.md` |
 | `make supply`, `make vref`, `make pin-levels` | the datasheet's supply currents by mode and corner, the trips against VREF, and the input thresholds (`runs/integrator.toml`), outside CI |
 | `make plots` | `make transfer`, then the datasheet plots `doc/vtemp.png` and `doc/trip_errors.png` (needs matplotlib) |
@@ -233,45 +240,36 @@ step needs a `reset`, which reloads the kit models (about 1.5 s a step against 0
 
 ## CI
 
-`.ci/run` on a clean clone of 5ea5f5a (the process-window bench and the bracketed trip search),
-with an empty HOME and nothing else running on the 8-core machine, passed in 3657 s of wall time
-and 395 core-minutes (user and system time of the whole run, 23680 s): SIGNOFF PASS for `sensor`,
-`test_mux` and `trim_mux`, and SIGNOFF OPEN for `tcsr` with 42 of 53 spec items met, every
-failure on the pending list, and 3 of 3 planted faults caught (384 s). The `tcsr` spec stage took
-3024 s. That is over the 30 minutes we aim for and over the budget of 150 core-minutes, so that a
-two-core machine would not end it within two hours. A clean clone of 923501e is recorded at
-1462 s and about 145 core-minutes on an idle machine (*Notes on signoff, ngspice and the kit*,
-CI's cost). Here every bench took 2.2 to 3.1 times its recorded run-minutes, `trip` 3.0 times and
-the unchanged `trip_supply` 3.1 times, so the
-difference lies in this machine or in eight runs at once rather than in this work's benches; we
-did not run 923501e on this machine to show which. This work added the `process_window` bench (one
-run of 11 workers, about 1 minute).
-The same run on a clean clone of d321a91, which changes only documents and the reasons of two
-pending rows, passed in 3821 s and 417 core-minutes with the same verdicts, rows and faults.
-Each bench's summed run-minutes in the run on 5ea5f5a (each run folder from its command file to its last
-written file, wall time with eight runs at once):
+`.ci/run` on a clean clone of 745e399, with an empty HOME and nothing else running on the 8-core
+machine, passed in 975 s of wall time and 95 core-minutes (user and system time of the whole run,
+5725 s): SIGNOFF PASS for `sensor`, `test_mux` and `trim_mux`, and SIGNOFF OPEN for `tcsr` with 42
+of 53 spec items met, every failure on the pending list, and 3 of 3 planted faults caught (58 s).
+The unit tests passed (276). The `tcsr` spec stage took 818 s. Each bench's summed run-minutes
+(each run folder from its command file to its last written file, eight runs at once), and when
+its first run started and its last ended, in minutes from the start of the stage:
 
-| Bench | Runs | Run-minutes | Longest run |
-|---|---|---|---|
-| `trip` | 33 | 177.3 | 7.4 |
-| `standby` | 4 | 67.0 | 17.5 |
-| `slope` | 3 | 35.8 | 12.9 |
-| `trip_supply` | 3 | 24.6 | 8.6 |
-| `model` | 3 | 18.5 | 6.9 |
-| `whole` | 3 | 16.4 | 5.6 |
-| `power` | 1 | 15.4 | 15.4 |
-| `crossing` | 1 | 10.1 | 10.1 |
-| `settle` | 3 | 3.9 | 1.3 |
-| `seq_flow` | 1 | 2.9 | 2.9 |
-| `buf_loop` | 3 | 2.6 | 1.1 |
-| `levels` | 3 | 2.2 | 1.1 |
-| `wake` | 3 | 2.0 | 1.0 |
-| `process_window` | 1 | 1.0 | 1.0 |
-| `ldo_loop`, `seq_tb`, `atest` | 5 | 0.2 | 0.1 |
+| Bench | Runs | Run-minutes | Longest run | First start | Last end |
+|---|---|---|---|---|---|
+| `standby` | 4 | 34.0 | 9.0 | 4.4 | 13.6 |
+| `trip` | 33 | 21.0 | 1.1 | 0.2 | 4.8 |
+| `slope` | 3 | 9.9 | 3.7 | 0.0 | 3.7 |
+| `power` | 1 | 8.0 | 8.0 | 4.3 | 12.3 |
+| `whole` | 3 | 5.4 | 1.8 | 0.0 | 1.8 |
+| `model` | 3 | 5.1 | 1.9 | 5.1 | 7.1 |
+| `trip_supply` | 3 | 2.4 | 1.0 | 8.0 | 9.7 |
+| `crossing` | 1 | 1.4 | 1.4 | 7.9 | 9.3 |
+| `seq_flow` | 1 | 1.2 | 1.2 | 6.8 | 8.0 |
+| `settle` | 3 | 1.2 | 0.5 | 6.8 | 7.6 |
+| `levels` | 3 | 0.8 | 0.3 | 7.5 | 8.0 |
+| `process_window` | 1 | 0.3 | 0.3 | 8.8 | 9.2 |
+| `seq_tb` | 1 | 0.0 | 0.0 | 6.7 | 6.8 |
 
-The `trip` bench's 30 mismatch samples are most of it. The runs of `whole` and
-`process_window` hold three and eleven workers, so their core-minutes are larger than their
-run-minutes.
+The runs of `whole` and `process_window` hold three and eleven workers, so their core-minutes are
+larger than their run-minutes; the deck benches (`ldo_loop`, `wake`, `buf_loop`, `atest`) are not
+in the table and take seconds. The transistor-level scans of `standby` and `power` now set the
+stage's length: they start after the `trip` runs and end 13.6 minutes in. A two-core machine needs
+about 48 minutes for the whole run (95 core-minutes over two cores), inside the two hours that 150
+core-minutes allow.
 
 Earlier, `.ci/run` on a clean clone of 192b87c (36-cycle scan, gate-level `power` and `standby`, the
 `settle` bench), with an empty HOME, passed in 4175 s of wall time: SIGNOFF PASS for `sensor`, `test_mux` and

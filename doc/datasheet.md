@@ -79,7 +79,8 @@ idle with DONE low.
 
 ## Characteristics
 
-Figures are from `.ci/run` on a clean clone of 192b87c (the bench logs of its `signoff run
+Figures are from `.ci/run` on a clean clone of 745e399 (the trip search of reltol 1e-4) where
+the row says 745e399, from `.ci/run` on a clean clone of 192b87c (the bench logs of its `signoff run
 signoff/tcsr.toml`) where the row says 192b87c, and from `signoff run signoff/tcsr.toml` on a clean
 clone of 561c889, the design before the 36-cycle scan and the wider reference mux, otherwise. The sensor, the trim mux and the test mux are simulated as extracted from their
 layouts, the other analog blocks as schematics with wire loads. The extraction is Magic's and
@@ -89,12 +90,12 @@ are typical (tt, 1.8 V, 25 C), slow (ss, 1.62 V, 0 C, resistors and capacitors h
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Trip error after trim, 10 and 105 C | three corners | -0.87 to +0.75 C | ±4 C | extracted sensor, `trip`, 192b87c |
-| Trip error after trim, 35, 85 and 95 C | three corners | -0.87 to +0.40 C | ±3 C | extracted sensor, `trip`, 192b87c |
-| Trip error after trim, 30 mismatch samples | typical, worst sample | +2.09 C | ±5 C | extracted sensor, trim mux and test mux with mismatch, the rest schematic, `trip` |
-| Trip error after trim, supply moved | trimmed at 1.8 V, read at 1.62 to 1.98 V | -0.82 to +1.09 C | ±3 C (±4 C outer) | extracted sensor, `trip_supply` |
-| Trip error before trim | code 0000, three corners | -4.72 to +7.35 C | reported | extracted sensor, `trip` |
-| Trim code found at 60 C | typical, slow, fast | 1100, 1011, 0100 | 3 codes from either end | extracted sensor, `trip`, 192b87c |
+| Trip error after trim, 10 and 105 C | three corners | -0.90 to +0.73 C | ±4 C | extracted sensor, `trip`, 745e399 |
+| Trip error after trim, 35, 85 and 95 C | three corners | -0.85 to +0.49 C | ±3 C | extracted sensor, `trip`, 745e399 |
+| Trip error after trim, 30 mismatch samples | typical, worst sample | +1.65 C | ±5 C | extracted sensor, trim mux and test mux with mismatch, the rest schematic, `trip`, 745e399 |
+| Trip error after trim, supply moved | trimmed at 1.8 V, read at 1.62 to 1.98 V | -0.91 to +1.02 C | ±3 C (±4 C outer) | extracted sensor, `trip_supply`, 745e399 |
+| Trip error before trim | code 0000, three corners | -4.68 to +7.31 C | reported | extracted sensor, `trip`, 745e399 |
+| Trim code found at 60 C | typical, slow, fast | 1100, 1011, 0100 | 3 codes from either end | extracted sensor, `trip`, 745e399 |
 | Sensor slope | code 0000, 0 to 110 C | -3.81 to -3.74 mV/C | -3.0 to -4.0 mV/C | extracted sensor, `slope` |
 | Slope against typical | | -0.94 to +0.92% | ±5% | extracted sensor, `slope` |
 | Slope change over the 16 codes | | 1.49 to 1.74% | 2% | extracted sensor, `slope` |
@@ -349,7 +350,7 @@ its own mismatch, trimmed each at 60 C and found its trips (sensor and muxes ext
 
 No die whose search ended inside the range missed a trip limit. The window is set by the sensor's
 process terms, each the change of the untrimmed reading for one sigma of the kit's statistics
-(`process_window` in `.ci/run` on a clean clone of 5ea5f5a, sensor and muxes extracted): the pfet threshold +3.9 C (M3's source-gate voltage), the res_high_po
+(`process_window` in `.ci/run` on a clean clone of 745e399, sensor and muxes extracted): the pfet threshold +3.9 C (M3's source-gate voltage), the res_high_po
 sheet -3.8 C (RA against M1), active CD +3.0 C (M1's width), the nfet threshold +1.9 C and poly CD
 -1.0 C. The four bits span about 17.5 C, and the typical part trims to 1100, so the trim reaches
 0.71 sigma toward cold and 1.95 sigma toward hot from it. It cannot be moved toward the process
@@ -357,7 +358,8 @@ mean, because the slow and fast corners must each keep three codes to their end 
 Process window).
 
 At the locked corners mismatch alone moves the code by about 0.9 codes. In CI's draw of 30
-samples every trip holds its limit with at least 1.9 C to spare. Another draw of 30 samples (seed
+samples at typical every trip holds its limit with at least 1.63 C to spare (35 C trip, sample 25,
+`.ci/run` on 745e399). Another draw of 30 samples (seed
 7) at the fast corner, run on cc7a55f for review R26, left 1.38 C to spare and ended one code from
 the end, so mismatch can take up nearly all of the three codes that the corners keep.
 
@@ -366,14 +368,14 @@ is rejected. Most rejects read cold (45 of the 53 ended on 1000).
 
 The trim does not cover a skew between nfet and pfet or between transistors and resistors as
 large as the kit's named crossings. There the search ends on an end code and the trips after trim
-are off by 13 to 21 C (`crossing` bench, sensor extracted, signoff sim on 734cf99):
+are off by 13 to 21 C (`crossing` bench in `.ci/run` on a clean clone of 745e399, sensor extracted):
 
 | Crossing | Code | Worst trip error after trim |
 |---|---|---|
 | ss transistors, low resistors, 1.62 V | 0111 | -17.2 C |
 | ff transistors, high resistors, 1.98 V | 1000 | +16.3 C |
-| sf transistors, 1.62 V | 1000 | +20.7 C |
-| fs transistors, 1.62 V | 0111 | -13.5 C |
+| sf transistors, 1.62 V | 1000 | +20.6 C |
+| fs transistors, 1.62 V | 0111 | -13.3 C |
 
 These rows, and the two window rows, are open and listed in signoff/pending with their attempts.
 
