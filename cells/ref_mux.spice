@@ -16,6 +16,4 @@ XMP3 R3 SB3 VREFSEL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 
 XMN4 R4 S4 VREFSEL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP4 R4 SB4 VREFSEL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* WIRE LOADS
-CWREF VREFSEL VSS 20f
 .ends ref_mux
