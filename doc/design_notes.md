@@ -440,6 +440,7 @@ under build/gds and the PNG beside each script.
 | `sensor` | 10502 | RA and RREF as 21 long segments in one array, a dummy at each end; RD1, RD2 and RS as 41 units in one row, mirrored about the centre unit (centroids at 20.0, 19.93 and 20.14 against 20), a dummy at each end; M2 in 8 fingers between dummies; M3 in its own well tied to VTEMP; both follower mirrors ABBA |
 | `trim_mux` | 398 | 30 transmission gates in a tree symmetric about VIN, VIN a straight link away from the select tracks |
 | `test_mux` | 45 | three transmission gates, the inputs 2.4 um apart |
+| `ref_mux` | 135 | five transmission gates of 4/0.15 um in a row 2.4 um apart, VREFSEL a met2 bus between the nfet and pfet rows, the selects at the cell's edges |
 
 Areas are from `signoff run` of each cell's configuration. DRC (KLayout and Magic) and LVS (Magic
 and Netgen) are clean. Magic reports every long segment at l = 159 um and every unit at 14.24 um,
@@ -754,6 +755,11 @@ Magic's DRC.
   V_LTCSR is back.
 - V_LTCSR dipped to -0.25 V at enable through the Miller capacitor. A weaker start-up kick, 0.4 pF
   of Miller capacitance and 2 pF of decoupling hold the dip to -0.1 V.
+
+### Reference mux
+- The first draw of the reference mux, the test mux's script with 4 um devices, failed li.3 at 40
+  places (KLayout and Magic): on a 4 um device the contact rows centred with a 0.04 um margin put
+  the strap's li 0.155 um from the gate contact's li. The end cuts are now held 0.1 um in.
 
 ### Test path
 - The buffer's pfet enable switch at 0.15 um leaked 107 nA at ff, 110 C (`standby`); it is 1 um
