@@ -9,28 +9,10 @@ VLT vlts 0 1.4
 RLT vlts vlt 100
 
 * TRIM LADDER
-* a copy of cells/trim_ladder.spice under its own name, so the taps see the real impedance
-* (about 100 kohm at each tap) and follow the resistor corners
-.subckt tap_ladder VLT VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
-XRTOP VLT T15 VSS sky130_fd_pr__res_high_po w=0.35 l=128.54
-XRBOT T0 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1220.30
-XRS15 T15 T14 VSS sky130_fd_pr__res_high_po w=0.35 l=2.857
-XRS14 T14 T13 VSS sky130_fd_pr__res_high_po w=0.35 l=2.857
-XRS13 T13 T12 VSS sky130_fd_pr__res_high_po w=0.35 l=2.857
-XRS12 T12 T11 VSS sky130_fd_pr__res_high_po w=0.35 l=2.857
-XRS11 T11 T10 VSS sky130_fd_pr__res_high_po w=0.35 l=2.857
-XRS10 T10 T9 VSS sky130_fd_pr__res_high_po w=0.35 l=2.857
-XRS9 T9 T8 VSS sky130_fd_pr__res_high_po w=0.35 l=2.857
-XRS8 T8 T7 VSS sky130_fd_pr__res_high_po w=0.35 l=2.857
-XRS7 T7 T6 VSS sky130_fd_pr__res_high_po w=0.35 l=2.857
-XRS6 T6 T5 VSS sky130_fd_pr__res_high_po w=0.35 l=2.857
-XRS5 T5 T4 VSS sky130_fd_pr__res_high_po w=0.35 l=2.857
-XRS4 T4 T3 VSS sky130_fd_pr__res_high_po w=0.35 l=2.857
-XRS3 T3 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=2.857
-XRS2 T2 T1 VSS sky130_fd_pr__res_high_po w=0.35 l=2.857
-XRS1 T1 T0 VSS sky130_fd_pr__res_high_po w=0.35 l=2.857
-.ends tap_ladder
-XTL vlt 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tap_ladder
+* the drawn ladder's schematic, so the taps see the real impedance (about 100 kohm at each tap)
+* and follow the resistor corners
+.include $ROOT/cells/trim_ladder.spice
+XTL vlt 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 trim_ladder
 
 * SELECT DRIVERS
 * each tie source sits at 0 or VDD; two kit inverters give both polarities, as from the sequencer
