@@ -69,7 +69,7 @@ $(SEQ_BUILD)/seq_params.spice: scripts/seq_params.sv rtl/seq.sv
 
 # DRAWN CORE
 # klayout.db scripts; the GDS stays under build/, the small PNG beside its script is committed
-DRAWN := sensor trim_mux test_mux ref_mux ref_ladder trim_ladder
+DRAWN := sensor trim_mux test_mux ref_mux ref_ladder trim_ladder comparator
 GDS   := $(DRAWN:%=$(BUILD)/gds/%.gds)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 

@@ -6,16 +6,32 @@
 XCP INP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XCN INN VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
-* TAIL AND PAIR
-* 20 um2 a device for about 1.1 mV of pair offset sigma
+* TAIL
 * a strong tail decides within a few ns, before kickback recovers faster on the
 * follower input than on the ladder input
 XMT TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI1 X1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMI2 X2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* INPUT PAIR
+* four 2/2.5 um fingers a side, 20 um2 a side for about 1.1 mV of offset sigma; the lower
+* row is ABBA and the upper row BAAB, so both sides share one centroid and X1 and X2 the
+* same drain area
+XMI1_1 X1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI1_2 X1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI1_3 X1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI1_4 X1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI2_1 X2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI2_2 X2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI2_3 X2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI2_4 X2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dummy fingers off at each row end, on the drain beside them (X1 below, X2 above)
+XMID1 X1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMID2 X1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMID3 X2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMID4 X2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * REGENERATION
-* latch devices at 0.5 um so that their mismatch stays under 1 mV input-referred
+* latch devices at 0.5 um; their mismatch refers about 0.4 mV to the input at 0.85 V common mode
+* but 1.1 mV at 1.25 V, where the pair has less time to build its signal before regeneration
 XMN1 OUTN OUTP X1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2 OUTP OUTN X2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP1 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

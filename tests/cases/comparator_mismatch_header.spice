@@ -1,0 +1,23 @@
+* typical corner with mismatch on (seed 3), kit models, for the comparator sweep test
+.param MC_MM_SWITCH=1
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include {pdk}/libs.tech/combined/continuous/parameters_fet_tt.spice
+.include {pdk}/libs.tech/combined/continuous/parameters_res_nom.spice
+.include {pdk}/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include {pdk}/libs.tech/combined/continuous/models_global.spice
+.include {pdk}/libs.tech/combined/continuous/models_fet.spice
+.include {pdk}/libs.tech/combined/continuous/models_bjt.spice
+.include {pdk}/libs.tech/combined/continuous/models_diodes.spice
+.include {pdk}/libs.tech/combined/continuous/models_resistors.spice
+.include {pdk}/libs.tech/combined/continuous/models_capacitors.spice
+.include {pdk}/libs.tech/combined/corners/tt.spice
+.include {pdk}/libs.tech/combined/corners/tt/specialized_cells.spice
+.include {pdk}/libs.tech/combined/rescap/res_typical__cap_typical.spice
+.include {pdk}/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
+.option seed=3
+.temp 25
+.param vdd=1.8
+.param vref=0.6

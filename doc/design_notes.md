@@ -431,9 +431,9 @@ all still listed).
 
 ## Drawn core
 
-The sensor, the trim mux and the test mux are drawn by `layout/sensor.py`, `layout/trim_mux.py` and
-`layout/test_mux.py` (klayout.db, plain shapes on the kit's layers). `make layout` writes the GDS
-under build/gds and the PNG beside each script.
+The sensor, the trim mux, the test mux, the reference mux, both ladders and the comparator are
+drawn, each by one script under `layout/` (klayout.db, plain shapes on the kit's layers). `make
+layout` writes the GDS under build/gds and the PNG beside each script.
 
 | Cell | Area (um2) | Matching |
 |---|---|---|
@@ -441,6 +441,8 @@ under build/gds and the PNG beside each script.
 | `trim_mux` | 398 | 30 transmission gates in a tree symmetric about VIN, VIN a straight link away from the select tracks |
 | `test_mux` | 45 | three transmission gates, the inputs 2.4 um apart |
 | `ref_mux` | 135 | five transmission gates of 4/0.15 um in a row 2.4 um apart, VREFSEL a met2 bus between the nfet and pfet rows, the selects at the cell's edges |
+| `ref_ladder` | 1638 | 82 segments of 0.35 um at 0.85 um pitch in one serpentine, a dummy at each end; every section's segments 15.8 to 16.9 um long |
+| `trim_ladder` | 3728 | 370 segments of 0.35 um at 0.85 um pitch in one row: dummy, half of RBOT, half of RTOP, the 15 steps, the other halves, dummy; every segment 2.845 to 2.865 um |
 
 Areas are from `signoff run` of each cell's configuration. DRC (KLayout and Magic) and LVS (Magic
 and Netgen) are clean. Magic reports every long segment at l = 159 um and every unit at 14.24 um,
@@ -462,6 +464,47 @@ resistance.
 The `slope`, trip rows and `atest` run on these extracted netlists. The layout fault
 (`tests/faults/test_mux_output_via_missing.patch`) leaves out the via from the third gate of the
 test mux to OUT, and LVS of `test_mux` fails on it.
+
+### Ladders
+
+A p+ poly instance carries its own head (about 0.72 kohm at 0.35 um, no temperature coefficient,
+its own corner and Monte Carlo term), and Magic reports each segment 0.16 um longer than its drawn
+body (review R32). Both ladders are therefore written as drawn, one instance a segment at Magic's
+length, typed out by `cells/ref_ladder_netlist.py` and `cells/trim_ladder_netlist.py`. Within each
+ladder the segments are nearly the same length, so the heads are an equal share of every section
+and the tap ratios do not follow the head's corner or temperature coefficient. The lengths put
+each tap on the old schematic's tap at typical:
+
+| Ladder | Segments | Worst tap against the old schematic, typical | slow | fast |
+|---|---|---|---|---|
+| `ref_ladder` | RTOP 10, R01 6, R12 11, R23 2, R34 2, RBOT 51 | 0.009 mV | 0.022 mV | -0.061 mV |
+| `trim_ladder` | RTOP 34, 15 steps, RBOT 319 | 0.051 mV | 0.155 mV | -0.287 mV |
+
+The old schematics' own taps moved by up to 0.09 mV (reference) and 0.34 mV (trim, T0) between
+the corners, because their single heads took a larger share in the short sections; the drawn
+ladders' taps move by under 0.015 mV. The trim step is 3.801 mV at every corner (3.780 to 3.811
+mV before). Scratch decks with each ladder on its own 1.4 V source, run on the helpers' copies of
+745e399.
+
+Each ladder's own row (`ref_ladder_match`, `trim_ladder_match`) holds every extracted tap within
+0.1 mV of its schematic at 0, 60 and 110 C, and reads 0.000 mV at the three corners. Magic
+extracts capacitance only here: with `parasitics = "rc"` the trim ladder read -0.035 mV, with about
+46 ohm a segment added, which looks like the head counted a second time. The 0.85 um pitch keeps
+the 0.48 um poly resistor spacing of the kit's rule poly.9.
+
+With the reference mux and both ladders extracted, `signoff sim signoff/tcsr.toml trip --corner
+typical --samples 0` on 4edc2b9 gave trips after trim of -0.131, -0.335, -0.410, -0.393 and
+-0.367 C against -0.196, -0.374, -0.390, -0.365 and -0.334 C on a40064d with all three as
+schematics (at most 0.065 C apart). The mux alone (e7fb1e5) moved every trip by +0.037 C, since its
+20 fF wire load is gone. `slope_trim_change` rose from 1.742 to 1.869% at fast (`signoff sim
+signoff/tcsr.toml slope` on 4edc2b9), still under 2%, and `process_window` at typical gave 0.714
+and 1.964 sigma.
+
+The section fault (`tests/faults/ref_ladder_section_short.patch`) now draws the 35 to 85 C section
+with 5 of its 11 segments: LVS of `ref_ladder` fails on it, and the extracted taps put the 85 C
+trip 12.5 C off at typical, so `trip85` fails in `tcsr`. The second layout fault
+(`tests/faults/trim_ladder_unit_missing.patch`) leaves one step of the trim ladder out of the
+drawing, and LVS of `trim_ladder` fails (T7 and T8 shorted).
 
 ## Real-number model
 
@@ -755,6 +798,15 @@ Magic's DRC.
   V_LTCSR is back.
 - V_LTCSR dipped to -0.25 V at enable through the Miller capacitor. A weaker start-up kick, 0.4 pF
   of Miller capacitance and 2 pF of decoupling hold the dip to -0.1 V.
+
+### Ladders
+- Via centres off the 5 nm grid (for example 2.5775 um) made cuts 0.145 or 0.155 um wide once
+  each edge snapped, and both ladders failed via.1a, m2.5 and Magic's via and met2 enclosure
+  rules. Via centres are snapped first.
+- The trim ladder's 0.30 um met1 tracks left a 0.025 um notch beside each via's 0.34 um pad
+  (m1.2); the tracks are 0.34 um wide.
+- The trim ladder's tap licons at the strip ends sat 0.06 um in from the tap edge (licon.7); the
+  end margin is 0.12 um.
 
 ### Reference mux
 - The first draw of the reference mux, the test mux's script with 4 um devices, failed li.3 at 40
