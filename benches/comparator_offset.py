@@ -60,6 +60,9 @@ def decision(out, outp, outn, vdd):
         raise DecisionError(f"bad levels {levels}")
     if abs(outp - outn) < 0.5 * vdd:
         raise Undecided(f"undecided: OUTP {outp:.3f} V, OUTN {outn:.3f} V")
+    # split but not yet at the rails: the hold latch may not have turned yet
+    if min(outp, outn) > 0.1 * vdd or max(outp, outn) < 0.9 * vdd:
+        raise Undecided(f"still regenerating: OUTP {outp:.3f} V, OUTN {outn:.3f} V")
     if 0.1 * vdd < out < 0.9 * vdd:
         raise Undecided(f"OUT between the rails: {out:.3f} V")
     inp_won = outn < outp
@@ -85,9 +88,11 @@ class Comparator:
             self.session.command(f"tran 20p {stop:g}")
             levels = [self.session.value(name) for name in ("v(out)", "v(xdut.outp)", "v(xdut.outn)")]
             self.session.command("destroy all")
+            # at 15 ns the hold latch can still be turning while the StrongARM is at the rails
+            # (ss, 1.62 V); only the long transient's disagreement is a wrong decision
             try:
                 return decision(*levels, self.vdd)
-            except Undecided:
+            except DecisionError:
                 if stop == LONG_STOP:
                     raise
                 self.long += 1

@@ -7,31 +7,33 @@ XCP INP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XCN INN VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * TAIL
-* a strong tail decides within a few ns, before kickback recovers faster on the
-* follower input than on the ladder input
-XMT TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.5/0.6 um limits the current, so the pair keeps a low overdrive at 1.25 V common mode and
+* the latch's mismatch refers less to the input (offset sigma there 2.1 to 1.5 mV against a
+* 2/0.5 um switch); it decides in 9 ns at ss, 1.62 V, 0 C, and the trips move by 0.05 C at most
+XMT TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * INPUT PAIR
-* four 2/2.5 um fingers a side, 20 um2 a side for about 1.1 mV of offset sigma; the lower
+* four 3/2.5 um fingers a side, 30 um2 a side for about 0.9 mV of offset sigma; the lower
 * row is ABBA and the upper row BAAB, so both sides share one centroid and X1 and X2 the
 * same drain area
-XMI1_1 X1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI1_2 X1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI1_3 X1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI1_4 X1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI2_1 X2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI2_2 X2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI2_3 X2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI2_4 X2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI1_1 X1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=2.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMI1_2 X1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=2.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMI1_3 X1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=2.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMI1_4 X1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=2.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMI2_1 X2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=2.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMI2_2 X2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=2.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMI2_3 X2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=2.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMI2_4 X2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=2.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * dummy fingers off at each row end, on the drain beside them (X1 below, X2 above)
-XMID1 X1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMID2 X1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMID3 X2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMID4 X2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMID1 X1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMID2 X1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMID3 X2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMID4 X2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * REGENERATION
-* latch devices at 0.5 um; their mismatch refers about 0.4 mV to the input at 0.85 V common mode
-* but 1.1 mV at 1.25 V, where the pair has less time to build its signal before regeneration
+* latch devices at 0.5 um; with the reset switches their mismatch adds about 0.6 mV rms at 1.25 V
+* common mode, where the pair has least time to build its signal before regeneration (1.4 mV
+* behind a 2/0.5 um tail switch); variance at 1.25 less 0.85 V, 30 samples, typical, schematic
 XMN1 OUTN OUTP X1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2 OUTP OUTN X2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP1 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

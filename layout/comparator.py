@@ -36,7 +36,9 @@ BOUNDARY = (235, 4)
 CUT = 0.17
 COLUMN = 0.5                # source and drain column
 LOGIC_COLUMN = 0.7          # leaves room for a gate contact beside a strap that crosses the gap
-PAIR_WIDTH = 2.0
+PAIR_WIDTH = 3.0
+TAIL_WIDTH = 0.5            # MT 0.5/0.6 um: limits the tail current, so the pair integrates longer
+TAIL_LENGTH = 0.6
 PAIR_LENGTH = 2.5
 
 # INPUT PAIR
@@ -54,28 +56,28 @@ UPPER_GATES = ["VSS", "INN", "INP", "INP", "INN", "VSS"]
 RAIL0 = (0.0, 0.6)                  # VSS
 LOWER_OUTER = {"INN": 1.25, "INP": 2.05}
 LOWER_Y = 2.6
-CHANNEL_TRACKS = {("X2", "lower"): 5.15, ("X1", "lower"): 5.75, ("X2", "upper"): 6.35, ("X1", "upper"): 6.95}
-UPPER_Y = 7.5
-UPPER_OUTER = {"INN": 10.05, "INP": 10.85}
-TAIL_Y = 12.0                       # MT: VSS column, gate, TAIL column
-RAIL1 = (13.9, 14.5)                # VSS
-LATCH_N_Y = 15.0
-LATCH_X_LINK = 15.4
-SHIELD_Y = (17.5, 19.3)             # VDD lines above and below the crossovers
-CROSS_Y = (18.1, 18.7)              # OUTP to the left gates, OUTN to the right gates
-NWELL_Y = (19.6, 25.6)
-LATCH_P_Y = 19.8
-RESET_Y = 20.8
-CLOCK_Y = 20.35
-RESET_X_LINK = 21.3
-RAIL2 = (22.3, 22.9)                # VDD
-LOGIC_P_Y = 23.4
-CONTACT_Y = 25.11
-QB_LINK = 25.75
-Q_LINK = 26.35
-LOGIC_N_Y = 26.9
-PIN_VIA_Y = 27.75
-RAIL3 = (28.2, 28.8)                # VSS
+CHANNEL_TRACKS = {("X2", "lower"): 6.15, ("X1", "lower"): 6.75, ("X2", "upper"): 7.35, ("X1", "upper"): 7.95}
+UPPER_Y = 8.5
+UPPER_OUTER = {"INN": 12.05, "INP": 12.85}
+TAIL_Y = 14.0                       # MT: VSS column, gate, TAIL column
+RAIL1 = (15.9, 16.5)                # VSS
+LATCH_N_Y = 17.0
+LATCH_X_LINK = 17.4
+SHIELD_Y = (19.5, 21.3)             # VDD lines above and below the crossovers
+CROSS_Y = (20.1, 20.7)              # OUTP to the left gates, OUTN to the right gates
+NWELL_Y = (21.6, 27.6)
+LATCH_P_Y = 21.8
+RESET_Y = 22.8
+CLOCK_Y = 22.35
+RESET_X_LINK = 23.3
+RAIL2 = (24.3, 24.9)                # VDD
+LOGIC_P_Y = 25.4
+CONTACT_Y = 27.11
+QB_LINK = 27.75
+Q_LINK = 28.35
+LOGIC_N_Y = 28.9
+PIN_VIA_Y = 29.75
+RAIL3 = (30.2, 30.8)                # VSS
 
 # COLUMNS (x, from the centre line)
 X_LINE = 9.9                        # X1 left, X2 right
@@ -282,7 +284,7 @@ def pair(d):
         elif low == "TAIL":
             strap(d, x, LOWER_Y + 0.2, TAIL_Y + 1.4)
         else:
-            strap(d, x, LOWER_Y + 1.7, CHANNEL_TRACKS[low, "lower"])
+            strap(d, x, LOWER_Y + PAIR_WIDTH - 0.3, CHANNEL_TRACKS[low, "lower"])
             via1(d, x, CHANNEL_TRACKS[low, "lower"])
             strap(d, x, UPPER_Y + 0.3, CHANNEL_TRACKS[high, "upper"])
             via1(d, x, CHANNEL_TRACKS[high, "upper"])
@@ -299,9 +301,9 @@ def tail(d):
 
     A VSS line on met2 ties its source to the pair's end columns and keeps the clock off the
     input tracks below it."""
-    half = PAIR_WIDTH / 2
+    half = TAIL_WIDTH / 2
     gate = TAIL_Y + COLUMN
-    top = gate + 0.5
+    top = gate + TAIL_LENGTH
     d.box(DIFF, -half, TAIL_Y, half, top + COLUMN)
     implant(d, NSDM, (-half, TAIL_Y, half, top + COLUMN))
     d.box(POLY, -half - 0.75, gate, half + 0.75, top)

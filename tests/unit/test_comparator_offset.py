@@ -135,8 +135,9 @@ def test_upward_and_downward_sweeps_turn_over_together(tmp_path, monkeypatch):
     text = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True).stdout
     lines = dict(line.split(" ", 1) for line in text.splitlines() if line.startswith(("up ", "down ")))
 
-    # seed 3 has about 2.3 mV at 1.25 V; both sweeps flip once, between the same two points
-    assert 1.0 < ngspice.figures(text)["offset_mv"] < 4.0
+    # seed 3 has about 0.95 mV at 1.25 V (2.3 mV with the 2/2.5 um pair fingers and the 2/0.5 um
+    # tail); both sweeps flip once, between the same two points
+    assert 0.6 < ngspice.figures(text)["offset_mv"] < 1.6
     assert lines["up"] == lines["down"]
     assert lines["up"] in {"0" * k + "1" * (11 - k) for k in range(4, 8)}
 
@@ -173,8 +174,26 @@ def test_a_decision_that_never_settles_fails(late):
         bench.Comparator(session, VDD).decide(1.25, 1e-3)
 
 
-def test_a_wrong_held_output_is_not_retried():
-    session = ScriptedSession([(0.0, 1.8, 0.0)])
-    with pytest.raises(bench.DecisionError):
+def test_a_split_still_regenerating_gets_the_long_transient():
+    # OUTN down but OUTP not back at the rail, and OUT not yet turned: a slow tail at ss, 1.62 V
+    session = ScriptedSession([(-0.056, 1.161, 0.193), (1.62, 1.62, 0.0)])
+    comparator = bench.Comparator(session, 1.62)
+    assert comparator.decide(1.25, 1e-3) is True
+    assert comparator.long == 1
+
+
+def test_a_held_output_still_turning_gets_the_long_transient():
+    # StrongARM at the rails at 15 ns, the hold latch not yet turned (ss, 1.62 V)
+    session = ScriptedSession([(-0.099, 1.501, 0.158), (1.62, 1.62, 0.0)])
+    comparator = bench.Comparator(session, 1.62)
+    assert comparator.decide(1.25, 1e-3) is True
+    assert comparator.long == 1
+
+
+def test_a_wrong_held_output_fails_after_the_long_transient():
+    # the held output still disagrees at 100 ns: a wrong decision, not a slow one
+    session = ScriptedSession([(0.0, 1.8, 0.0), (0.0, 1.8, 0.0)])
+    with pytest.raises(bench.DecisionError) as caught:
         bench.Comparator(session, VDD).decide(0.85, 1e-3)
-    assert len(session.transients) == 1
+    assert not isinstance(caught.value, bench.Undecided)
+    assert len(session.transients) == 2
