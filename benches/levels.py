@@ -36,7 +36,10 @@ def buffer_deck(header, netlist, work):
 
 
 def comparator_deck(header, netlist, work):
-    lines = ["* comparator alone, inputs from sources"] + decks.includes(header, netlist, work) + [
+    lines = ["* comparator alone, inputs from sources",
+             "* the decision ends 7 to 9 ns after the clock edge, past the edge's breakpoints: at the",
+             "* default reltol the transient integrated it to the wrong side at 1.25 to 1.4 V",
+             ".option reltol=1e-4"] + decks.includes(header, netlist, work) + [
         "VVDD VDD 0 {vdd}", ".param common=1.0 overdrive=2m",
         "VINP INP 0 {common+overdrive}", "VINN INN 0 {common}",
         "VCLK CLK_SRC 0 pulse(0 {vdd} 1u 1n 1n 10u 20u)", "RCLK CLK_SRC CLK_IN 1k",

@@ -158,18 +158,22 @@ Rows not met, and every part not built yet, are listed in `signoff/pending` with
 
 ## Drawn cells
 
-The sensor, the trim mux and the test mux are drawn (klayout.db scripts under `layout/`), DRC and
-LVS clean, and every bench of `signoff/tcsr.toml` simulates their extracted netlists. The rest of
-the IP is still schematic.
+The sensor, the three muxes, both ladders and the comparator are drawn (one klayout.db script
+each under `layout/`), DRC and LVS clean, and every bench of `signoff/tcsr.toml` simulates their
+extracted netlists, so the whole trip path runs extracted. The regulator, the test buffer and the
+pad cell are still schematics; the sequencer is placed and routed by the stock flow.
 
-| Cell | Area (um2) | Row of its own | Plot |
-|---|---|---|---|
-| `sensor` | 10502 | `sensor_slope`, `sensor_match` (extracted VTEMP within 1 mV of the schematic) | `layout/sensor.png` |
-| `trim_mux` | 398 | `tap_err` (VIN against the selected tap, every code) | `layout/trim_mux.png` |
-| `test_mux` | 45 | `pass_err` (OUT against each input) | `layout/test_mux.png` |
+| Cell | Area (um2) | Configuration | Row of its own | Plot |
+|---|---|---|---|---|
+| `sensor` | 10502 | `signoff/sensor.toml` | `sensor_slope`, `sensor_match` (extracted VTEMP within 1 mV of the schematic) | `layout/sensor.png` |
+| `trim_mux` | 398 | `signoff/trim_mux.toml` | `tap_err` (VIN against the selected tap, every code) | `layout/trim_mux.png` |
+| `test_mux` | 45 | `signoff/test_mux.toml` | `pass_err` (OUT against each input) | `layout/test_mux.png` |
+| `ref_mux` | 135 | `signoff/ref_mux.toml` | `ref_pass_err` (VREFSEL against the selected tap, within 0.1 mV) | `layout/ref_mux.png` |
+| `ref_ladder` | 1638 | `signoff/ref_ladder.toml` | `ref_ladder_match` (each extracted tap within 0.1 mV of the schematic) | `layout/ref_ladder.png` |
+| `trim_ladder` | 3728 | `signoff/trim_ladder.toml` | `trim_ladder_match` (each extracted tap within 0.1 mV of the schematic) | `layout/trim_ladder.png` |
+| `comparator` | 2910 | `signoff/comparator.toml` | `offset` (within 4.5 mV at 0.85 and 1.25 V common mode, 30 mismatch samples) | `layout/comparator.png` |
 
-Areas are `signoff run` figures of each cell's own configuration in CI on 70ef98b, where all
-three ended in SIGNOFF PASS.
+RUN_DRAWN
 
 ## Planted faults
 
@@ -179,11 +183,12 @@ first lines say that it is a deliberate test bug.
 | Fault | Slip | Caught by |
 |---|---|---|
 | `ldo_miller_to_ground` | the regulator's Miller capacitor tied to VSS | row `ldo_pm` |
-| `ref_ladder_section_short` | the 35 to 85 C section of the trip ladder typed 86.87 um for 186.87 um, which moves the model's reference ratios | row `trip85` |
+| `ref_ladder_section_short` | the 35 to 85 C section of the trip ladder drawn with 5 of its 11 segments | LVS of `ref_ladder`; row `trip85` |
+| `trim_ladder_unit_missing` | one step of the trim ladder left out of the drawing | LVS of `trim_ladder` |
 | `test_mux_output_via_missing` | the via from the third gate of the test mux to OUT left out of the layout | LVS of `test_mux` |
 | `seq_tm_one_sample` | the sequencer acts on TM after one sample instead of two | row `seq_bench` |
 
-All four were caught in CI on a clean clone of 687c1cc.
+RUN_FAULTS
 
 ## Using it
 
@@ -191,7 +196,7 @@ All four were caught in CI on a clean clone of 687c1cc.
 |---|---|
 | `make scan` | builds the views and the layout, trims the analog core at 60 C, then scans the whole circuit once in each code band at typical; prints TEMP and the time from EN to DONE for each scan |
 | `make check` | builds everything, runs the unit tests, then `signoff run` on every configuration in signoff/ and prints `signoff/pending` |
-| `make layout` | draws the sensor, the trim mux and the test mux (GDS under build/gds, PNG beside each script) |
+| `make layout` | draws the sensor, the three muxes, both ladders and the comparator (GDS under build/gds, PNG beside each script) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`runs/crossings.toml`), once, outside CI |
 | `make seq`, `make seq-cosim` | gate netlist of the sequencer on kit cells, and its co-simulation view |
 | `make seq-routed` | the sequencer through the stock flow (`build/flow`), and its routed netlist on kit cells for `power` and `standby` |
@@ -325,7 +330,7 @@ it took 1281 s with the same verdicts and rows and all four faults caught.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, and `tcsr_top.spice` (top level, included by benches); `sensor.spice` is typed out by `sensor_netlist.py` |
+| `cells/` | one SPICE subcircuit a block, and `tcsr_top.spice` (top level, included by benches); `sensor.spice`, `ref_ladder.spice` and `trim_ladder.spice` are typed out by `sensor_netlist.py`, `ref_ladder_netlist.py` and `trim_ladder_netlist.py` |
 | `rtl/` | `seq.sv`, the sequencer, and `tcsr_model.sv`, the real-number model of the analog core |
 | `layout/` | klayout.db scripts of the drawn cells and a PNG of each |
 | `benches/` | ngspice decks and the Python command benches; `tcsrlib/` holds their measurement code |

@@ -384,26 +384,26 @@ These rows, and the two window rows, are open and listed in signoff/pending with
 | Block | Area (um2) | Source |
 |---|---|---|
 | `sensor` | 10502 | drawn |
+| `trim_ladder` | 3728 | drawn |
+| `comparator` | 2910 | drawn, two 31 x 31 um MIM input capacitors included |
+| `ref_ladder` | 1638 | drawn |
 | `trim_mux` | 398 | drawn |
+| `ref_mux` | 135 | drawn |
 | `test_mux` | 45 | drawn |
 | `seq` | 4850 | placed and routed by the stock flow, die 69.6 x 69.6 um |
 | `ldo` | 4600 | estimate |
 | `test_buf` | 4800 | estimate |
-| `trim_ladder` | 2400 | estimate |
-| `ref_ladder` | 2300 | estimate |
-| `comparator` | 2100 | estimate |
 | `atest_io` | 200 | estimate, without the pad |
-| `ref_mux` | 60 | estimate |
-| Total | about 32000 | blocks only, without top-level wiring and the pad |
+| Total | about 34000 | blocks only, without top-level wiring and the pad |
 
-Every area in the table is from the working tree of 2026-12-24. The drawn cells are the `area_um2`
-figures of `signoff run signoff/CELL.toml --only lvs`, and the sequencer is the die of `seq_flow`
-(the Timing section's run). The estimates come from `scripts/area_estimate.py`, run as `python3
-scripts/area_estimate.py --drawn sensor 10502 ldo trim_ladder ref_ladder ref_mux comparator
-test_buf atest_io` and rounded. It sums each device's footprint with its spacing from the
-schematic and scales the sum by the ratio of the drawn sensor to its own estimate (0.93). The MIM
-capacitors of the regulator and the comparator can be placed over other devices, so the estimate
-is likely high.
+The drawn areas are the `area_um2` figures of each cell's own configuration (`signoff run
+signoff/CELL.toml`) in CI_RUN. The sequencer is the die of `seq_flow`. The three estimates are
+from the working tree of 2026-12-24, by `scripts/area_estimate.py` (each device's footprint with
+its spacing from the schematic, scaled by the ratio of the drawn sensor to its own estimate, 0.93),
+and rounded; the regulator's MIM capacitors can be placed over other devices, so they are likely
+high. The same script had estimated 2400, 2300, 2100 and 60 um2 for the trim ladder, the reference
+ladder, the comparator and the reference mux; the drawn trim ladder is 370 segments at 0.85 um
+pitch, and the drawn comparator has half again as much pair area as the one estimated.
 
 The drawn cells, as written by their layout scripts (`make layout`):
 
@@ -412,3 +412,11 @@ The drawn cells, as written by their layout scripts (`make layout`):
 ![trim mux layout](../layout/trim_mux.png)
 
 ![test mux layout](../layout/test_mux.png)
+
+![reference mux layout](../layout/ref_mux.png)
+
+![reference ladder layout](../layout/ref_ladder.png)
+
+![trim ladder layout](../layout/trim_ladder.png)
+
+![comparator layout](../layout/comparator.png)

@@ -443,6 +443,7 @@ layout` writes the GDS under build/gds and the PNG beside each script.
 | `ref_mux` | 135 | five transmission gates of 4/0.15 um in a row 2.4 um apart, VREFSEL a met2 bus between the nfet and pfet rows, the selects at the cell's edges |
 | `ref_ladder` | 1638 | 82 segments of 0.35 um at 0.85 um pitch in one serpentine, a dummy at each end; every section's segments 15.8 to 16.9 um long |
 | `trim_ladder` | 3728 | 370 segments of 0.35 um at 0.85 um pitch in one row: dummy, half of RBOT, half of RTOP, the 15 steps, the other halves, dummy; every segment 2.845 to 2.865 um |
+| `comparator` | 2910 | the input pair in two rows of four 3/2.5 um fingers between dummies, ABBA below and BAAB above, so both sides share one centroid; the X tracks in the channel between the rows, swapped by a half turn about its centre; latch, reset switches and hold inverters mirrored about the centre line, VDD shields above and below the latch's crossovers; the two 31 x 31 um MIM input capacitors alike, one each side |
 
 Areas are from `signoff run` of each cell's configuration. DRC (KLayout and Magic) and LVS (Magic
 and Netgen) are clean. Magic reports every long segment at l = 159 um and every unit at 14.24 um,
@@ -505,6 +506,73 @@ with 5 of its 11 segments: LVS of `ref_ladder` fails on it, and the extracted ta
 trip 12.5 C off at typical, so `trip85` fails in `tcsr`. The second layout fault
 (`tests/faults/trim_ladder_unit_missing.patch`) leaves one step of the trim ladder out of the
 drawing, and LVS of `trim_ladder` fails (T7 and T8 shorted).
+
+### Comparator offset
+
+The comparator's own row (`offset` in `signoff/comparator.toml`) bisects INP - INN to 0.05 mV
+where one clocked decision turns over, at 0.85 and 1.25 V common mode (the span of VTEMP and
+VREFSEL over 0 to 110 C), in 30 fixed-seed mismatch samples at each corner, on the extracted
+comparator alone. Its limit, ±4.5 mV, is three sigma of the 1.5 mV the comparator was sized for.
+
+The first drawing (e8f9d63: a 2/0.5 um tail switch, four 2/2.5 um pair fingers a side) missed
+it: 5.19 mV at fast, sample 6, with 4 of 90 samples outside, all at 1.25 V. The offset sigma was
+1.2 to 1.4 mV at 0.85 V and 2.2 to 2.4 mV at 1.25 V. At 1.25 V the tail switch leaves the pair
+about 0.7 V of overdrive, so the X nodes fall before the pair has built much of the input
+difference, and the mismatch of the latch nfets and the X reset switches refers to the input with
+less gain. With no mismatch the extracted comparator reads 0.05 to 0.13 mV, so the layout adds no
+systematic offset; sample k of the extracted netlist is another draw than sample k of the
+schematic, because Magic lists the devices in another order.
+
+Attempts, each `signoff sim signoff/comparator.toml comparator_offset --schematic --samples 30` at
+the three corners on a copy of e8f9d63 with the change, sigma at 1.25 V (mV):
+
+| Attempt | Typical | Slow | Fast | Worst of 90 (mV) | Note |
+|---|---|---|---|---|---|
+| as drawn first (2/0.5 tail, 2/2.5 fingers) | 1.91 | 2.07 | 2.06 | 4.19 | |
+| 1: latch nfets 4/1 um, X reset switches 1/0.5 um | 1.55 | 1.64 | 1.54 | 3.94 | 145 of 491 decisions at slow still turning at 15 ns; not drawn |
+| 2: tail 1/0.5 um | 1.65 | 1.76 | 1.77 | 3.84 | |
+| 2: tail 0.7/0.6 um | 1.51 | 1.58 | 1.61 | 3.66 | |
+| 2: tail 0.5/0.6 um | 1.44 | 1.48 | 1.53 | 3.53 | drawn: 4.69 mV extracted at fast |
+| 2: tail 0.5/1 um | 1.36 | 1.39 | 1.43 | 3.38 | too long for the drawn tail's row |
+| 2: tail 0.5/2 um | 1.29 | 1.30 | 1.35 | 3.22 | too long for the drawn tail's row |
+| 3: tail 0.5/0.6 um, pair fingers 3/2.5 um (30 um2 a side) | 1.13 | 1.17 | 1.20 | 2.75 | kept |
+
+A current-limiting tail lets the pair's source rise, so its overdrive stays low whatever the
+common mode and it integrates longer before the latch turns: the sigma at 1.25 V falls toward the
+pair's own (1.2 to 1.3 mV at 0.85 V). The tail of attempt 2, drawn, still read 4.69 mV at fast
+(sample 6, which reads 3.55 mV at 0.85 V, where the pair dominates), so attempt 3 adds half as much pair area
+again. Drawn (f9afc17), `signoff run signoff/comparator.toml` gives a worst of -4.03 mV at fast,
+sample 8, no sample outside, with the sigma at 1.25 V 1.23 (typical), 1.16 (slow) and 1.33 mV (fast)
+and at 0.85 V 1.10, 1.04 and 1.18 mV: SIGNOFF PASS.
+
+An earlier design failure (Design failures, Comparator) had a 0.5/2 um tail move the 95 and 105 C
+trips by 1.7 and 2.1 C through kickback. With the 2 pF input capacitors, the 0.5/0.6 um tail and
+the wider pair the decision takes 9.4 ns at ss, 1.62 V, 0 C and 0.85 V common mode (5.1 ns
+before) and 7.0 ns at typical (3.6 ns), from the clock edge to OUT at half VDD with 0.2 mV at the
+inputs (scratch deck, no mismatch), and the `trip` bench on schematics moved every trip by at
+most 0.05 C at the three corners (`signoff sim signoff/tcsr.toml trip --schematic --samples 0`).
+A decision draws 39.5 fC from VDD at typical and 0.85 V common mode (41.5 fC before) and 35.2 fC
+at 1.25 V (34.8 fC), in the same scratch deck.
+
+### Trip path extracted
+
+With both ladders, the reference mux and the comparator drawn, every block of the trip path runs
+extracted. Trip errors after trim from `signoff sim signoff/tcsr.toml trip --samples 0` on
+f9afc17, extracted path against `--schematic` (the ladders' as-drawn schematics, the others with
+their wire loads):
+
+| Corner | Path | 10 C | 35 C | 85 C | 95 C | 105 C |
+|---|---|---|---|---|---|---|
+| typical | extracted | -0.131 | -0.285 | -0.360 | -0.343 | -0.317 |
+| typical | schematic | -0.181 | -0.385 | -0.411 | -0.394 | -0.369 |
+| slow | extracted | -0.819 | -0.801 | 0.261 | 0.506 | 0.737 |
+| slow | schematic | -0.869 | -0.851 | 0.210 | 0.455 | 0.684 |
+| fast | extracted | -0.046 | 0.420 | -0.011 | -0.180 | -0.297 |
+| fast | schematic | -0.146 | 0.320 | -0.112 | -0.281 | -0.449 |
+
+Every trip moves by 0.05 to 0.15 C (at most at fast, 105 C), inside the 0.2 C the drawn trip path
+was allowed. The extracted path reads hotter at each trip, mostly since the schematics' wire loads
+on VREFSEL and the comparator inputs are larger than the extracted ones.
 
 ## Real-number model
 
@@ -775,6 +843,21 @@ Magic's DRC.
   and the typical trip errors fell under 0.35 C with kit-inverter clock edges.
 - With CLKC low the hold latch has a metastable operating point, which drew 30 uA at typical and
   105 uA at fast in the regulator's testbench. The latch now has a clear input on AENB.
+- The first drawing of the comparator read 2.95 and 6.84 mV of offset with no mismatch, at 0.85
+  and 1.25 V: X1 carried about 0.5 fF more wiring than X2. The X tracks now run in the channel
+  between the pair's rows, whose contents turn into each other by a half turn, VDD shields sit
+  above and below the latch's crossovers, and the tail's source line is on met2; the extracted
+  comparator reads 0.05 to 0.13 mV.
+- Per-device nsdm and psdm boxes left slivers between devices that failed the implant spacing
+  rules; each tier of devices now has one implant box. A gate licon 0.13 um from the diffusion
+  edge failed licon.7.
+- The drawn comparator missed its own offset row (5.19 mV against 4.5 mV at 1.25 V common mode):
+  the 2/0.5 um tail switch left the pair too much overdrive there. A 0.5/0.6 um tail and 3/2.5 um
+  pair fingers bring the worst to -4.03 mV (Drawn core, Comparator offset).
+- The offset bench first read a decision at 15 ns only. With the current-limited tail a decision
+  near the turnover at ss could still be turning then (the StrongARM at the rails, the hold latch
+  not yet), which read as a wrong decision; such a decision now gets the 100 ns transient, and only
+  a disagreement there fails.
 
 - With EN low the whole IP drew 397 nA at fast, 110 C (`standby` bench), against the 100 nA stretch
   row. We had put it down to the wide devices of the regulator's pass stage and the follower, and a
