@@ -26,8 +26,41 @@ CLK 1 MHz, START, EN -> seq (clock gate, wake, reference stepping, latching, tes
 
 ## Results
 
-This work measures the trim's process window in CI, records a 200-die process Monte Carlo, and
-makes the trip search about 2.2 times cheaper. The `process_window` bench writes die-level process
+This work draws the rest of the trip path: the reference ladder, the trim ladder, the reference mux
+and the comparator, each by one klayout.db script, DRC and LVS clean, each with a row of its own
+and SIGNOFF PASS in its own configuration. Every `tcsr` bench now simulates the sensor, both
+ladders, the three muxes and the comparator as extracted; the regulator, the test buffer and the
+pad cell are still schematics with wire loads. The drawn comparator first missed its own offset
+row at 1.25 V common mode, and a 0.5/0.6 um current-limiting tail with 3/2.5 um pair fingers
+brought it inside (design notes, Comparator offset). Against the same benches on schematics, every
+trip moves by 0.05 to 0.15 C (design notes, Trip path extracted). From `.ci/run` on a clean clone
+of 4ba0644 with an empty HOME:
+
+| Row | Bench | Figure | Limit | Status |
+|---|---|---|---|---|
+| `offset` (`comparator`) | `comparator_offset` | -4.03 mV at fast, sample 8 of 30, worst of 0.85 and 1.25 V common mode | ±4.5 mV | met |
+| `ref_pass_err` (`ref_mux`) | `ref_mux_pass` | 0.0001 mV | at most 0.1 mV | met |
+| `ref_ladder_match` (`ref_ladder`) | `ref_ladder_match` | 0.000 mV | ±0.1 mV | met |
+| `trim_ladder_match` (`trim_ladder`) | `trim_ladder_match` | 0.000 mV | ±0.1 mV | met |
+| `trip10` to `trip105` | `trip` | -0.819 C at slow (10 C trip), range -0.819 to 0.737 C | ±3 C, ±4 C outer | met |
+| `trip_mismatch` | `trip` | 1.312 C, typical sample 3 | ±5 C | met |
+| `trim_margin` | `trip` | 3 codes at slow and fast | at least 3 | met |
+| `supply_trip10` to `supply_trip105` | `trip_supply` | 1.033 C at slow (105 C trip) | ±3 C, ±4 C outer | met |
+| `model` | `model` | 1.033 mV at fast | ±3 mV | met |
+| `slope_trim_change` | `slope` | 1.869% at fast | at most 2% | met |
+| `settle_margin` | `settle` | 1.735 us at slow | at least 0 | met |
+| `level_comparator_bottom`, `level_comparator_top` | `levels` | 375 and 200 mV at slow | at least 50 mV | met |
+| `window_cold`, `window_hot` | `process_window` | 0.714 and 1.964 sigma | at least 2 | missed (listed, three attempts) |
+| `power` | `power` | 0.18169 uW at typical | at most 0.5 uW | met |
+
+The trips at the three corners moved by at most 0.16 C against the clean-clone run of 745e399
+below (fast 105 C trip, -0.456 to -0.297 C), and the mismatch row from 1.654 to 1.312 C. The
+comparator's bottom level rose from 75 mV (192b87c, typical) to 375 mV at its worst corner (slow),
+since with the current-limited tail it decides right at a lower common mode; the top level is
+200 mV at slow, as before.
+
+The work before this measured the trim's process window in CI, recorded a 200-die process Monte
+Carlo, and made the trip search about 2.2 times cheaper. The `process_window` bench writes die-level process
 terms at the sigmas of the kit's statistics into a copy of the typical header and runs the tester's
 trim on the nominal die and on each of the five main terms at plus and minus one sigma (design
 notes, Process window). From `.ci/run` on a clean clone of 745e399 with an empty HOME (sensor, trim
@@ -173,7 +206,8 @@ pad cell are still schematics; the sequencer is placed and routed by the stock f
 | `trim_ladder` | 3728 | `signoff/trim_ladder.toml` | `trim_ladder_match` (each extracted tap within 0.1 mV of the schematic) | `layout/trim_ladder.png` |
 | `comparator` | 2910 | `signoff/comparator.toml` | `offset` (within 4.5 mV at 0.85 and 1.25 V common mode, 30 mismatch samples) | `layout/comparator.png` |
 
-RUN_DRAWN
+Areas are `signoff run` figures of each cell's own configuration in `.ci/run` on a clean clone
+of 4ba0644, where all seven ended in SIGNOFF PASS.
 
 ## Planted faults
 
@@ -188,7 +222,8 @@ first lines say that it is a deliberate test bug.
 | `test_mux_output_via_missing` | the via from the third gate of the test mux to OUT left out of the layout | LVS of `test_mux` |
 | `seq_tm_one_sample` | the sequencer acts on TM after one sample instead of two | row `seq_bench` |
 
-RUN_FAULTS
+All five were caught in `.ci/run` on a clean clone of 4ba0644: three in `tcsr`, and the two layout
+faults by LVS in `ref_ladder` and `trim_ladder` as well.
 
 ## Using it
 
@@ -245,7 +280,43 @@ step needs a `reset`, which reloads the kit models (about 1.5 s a step against 0
 
 ## CI
 
-`.ci/run` on a clean clone of 745e399, with an empty HOME and nothing else running on the 8-core
+`.ci/run` on a clean clone of 4ba0644, with an empty HOME and nothing else running on the 8-core
+machine, passed in 1332 s of wall time and 139 core-minutes (user and system time of the whole
+run, 8325 s): SIGNOFF PASS for `comparator`, `ref_ladder`, `ref_mux`, `sensor`, `test_mux`,
+`trim_ladder` and `trim_mux`, and SIGNOFF OPEN for `tcsr` with 42 of 53 spec items met, every
+failure on the pending list, and 3 of 3 planted faults caught (124 s). The unit tests passed (334).
+The `tcsr` spec stage took 998 s. Each bench's summed run-minutes (each run folder from its command
+file to its last written file, eight runs at once), and when its first run started and its last
+ended, in minutes from the start of the stage:
+
+| Bench | Runs | Run-minutes | Longest run | First start | Last end |
+|---|---|---|---|---|---|
+| `standby` | 4 | 34.9 | 9.2 | 7.1 | 16.5 |
+| `trip` | 33 | 32.7 | 2.2 | 0.3 | 7.4 |
+| `slope` | 3 | 15.4 | 5.5 | 0.0 | 5.5 |
+| `whole` | 3 | 8.7 | 3.2 | 0.0 | 3.2 |
+| `power` | 1 | 8.6 | 8.6 | 6.8 | 15.4 |
+| `model` | 3 | 8.0 | 3.0 | 7.9 | 10.9 |
+| `trip_supply` | 3 | 5.1 | 2.0 | 12.2 | 15.9 |
+| `crossing` | 1 | 2.9 | 2.9 | 12.1 | 14.9 |
+| `settle` | 3 | 2.2 | 0.7 | 10.4 | 11.9 |
+| `seq_flow` | 1 | 1.5 | 1.5 | 10.4 | 11.9 |
+| `buf_loop` | 3 | 1.3 | 0.5 | 7.4 | 7.9 |
+| `levels` | 3 | 1.3 | 0.6 | 11.6 | 12.5 |
+| `wake` | 3 | 1.3 | 0.6 | 0.0 | 0.9 |
+| `process_window` | 1 | 0.7 | 0.7 | 13.9 | 14.6 |
+| `ldo_loop` | 3 | 0.1 | 0.0 | 7.4 | 7.5 |
+| `seq_tb` | 1 | 0.0 | 0.0 | 10.4 | 10.4 |
+| `atest` | 1 | 0.0 | 0.0 | 7.8 | 7.9 |
+
+Against 745e399 the run costs 44 core-minutes more, most of it in the benches that now simulate the
+extracted ladders and comparator: `trip` 21.0 to 32.7 run-minutes, `slope` 9.9 to 15.4, `whole`
+5.4 to 8.7, `model` 5.1 to 8.0, `trip_supply` 2.4 to 5.1 and `crossing` 1.4 to 2.9; the
+comparator's own 90 offset searches take about a minute on eight cores. A two-core machine needs
+about 70 minutes for the whole run, inside the two hours that 150 core-minutes allow, but with
+11 core-minutes to spare; the `trip` bench's searches are the next lever.
+
+Earlier, `.ci/run` on a clean clone of 745e399, with an empty HOME and nothing else running on the 8-core
 machine, passed in 975 s of wall time and 95 core-minutes (user and system time of the whole run,
 5725 s): SIGNOFF PASS for `sensor`, `test_mux` and `trim_mux`, and SIGNOFF OPEN for `tcsr` with 42
 of 53 spec items met, every failure on the pending list, and 3 of 3 planted faults caught (58 s).

@@ -79,37 +79,39 @@ idle with DONE low.
 
 ## Characteristics
 
-Figures are from `.ci/run` on a clean clone of 745e399 (the trip search of reltol 1e-4) where
-the row says 745e399, from `.ci/run` on a clean clone of 192b87c (the bench logs of its `signoff run
-signoff/tcsr.toml`) where the row says 192b87c, and from `signoff run signoff/tcsr.toml` on a clean
-clone of 561c889, the design before the 36-cycle scan and the wider reference mux, otherwise. The sensor, the trim mux and the test mux are simulated as extracted from their
-layouts, the other analog blocks as schematics with wire loads. The extraction is Magic's and
-captures capacitance only, so no wiring resistance of the drawn cells is simulated. The corners
-are typical (tt, 1.8 V, 25 C), slow (ss, 1.62 V, 0 C, resistors and capacitors high) and fast (ff,
-1.98 V, 110 C, resistors and capacitors low).
+Figures are from `.ci/run` on a clean clone of 4ba0644 (the bench logs and report of its `signoff
+run signoff/tcsr.toml`) where the row says 4ba0644, from `.ci/run` on a clean clone of 192b87c where
+the row says 192b87c, and from `signoff run signoff/tcsr.toml` on a clean clone of 561c889, the
+design before the 36-cycle scan and the wider reference mux, otherwise. In 4ba0644 the sensor, both
+ladders, the three muxes and the comparator are simulated as extracted from their layouts (the
+whole trip path), and the regulator, the test buffer and the pad cell as schematics with wire
+loads; in the older runs only the sensor, the trim mux and the test mux were extracted. The
+extraction is Magic's and captures capacitance only, so no wiring resistance of the drawn cells is
+simulated. The corners are typical (tt, 1.8 V, 25 C), slow (ss, 1.62 V, 0 C, resistors and
+capacitors high) and fast (ff, 1.98 V, 110 C, resistors and capacitors low).
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Trip error after trim, 10 and 105 C | three corners | -0.90 to +0.73 C | ±4 C | extracted sensor, `trip`, 745e399 |
-| Trip error after trim, 35, 85 and 95 C | three corners | -0.85 to +0.49 C | ±3 C | extracted sensor, `trip`, 745e399 |
-| Trip error after trim, 30 mismatch samples | typical, worst sample | +1.65 C | ±5 C | extracted sensor, trim mux and test mux with mismatch, the rest schematic, `trip`, 745e399 |
-| Trip error after trim, supply moved | trimmed at 1.8 V, read at 1.62 to 1.98 V | -0.91 to +1.02 C | ±3 C (±4 C outer) | extracted sensor, `trip_supply`, 745e399 |
-| Trip error before trim | code 0000, three corners | -4.68 to +7.31 C | reported | extracted sensor, `trip`, 745e399 |
-| Trim code found at 60 C | typical, slow, fast | 1100, 1011, 0100 | 3 codes from either end | extracted sensor, `trip`, 745e399 |
-| Sensor slope | code 0000, 0 to 110 C | -3.81 to -3.74 mV/C | -3.0 to -4.0 mV/C | extracted sensor, `slope` |
-| Slope against typical | | -0.94 to +0.92% | ±5% | extracted sensor, `slope` |
-| Slope change over the 16 codes | | 1.49 to 1.74% | 2% | extracted sensor, `slope` |
-| Scan time, EN and START to DONE | three corners | 38.9 us from EN (36.9 us from START, `power`) | 100 us | whole circuit on transistors, sequencer RTL co-simulated, `whole`, 192b87c |
-| Wrong codes, one scan in each of six bands | three corners | 0 | 0 | whole circuit, `whole` |
-| Average power | 125 scans/s, typical | 0.181 uW | 0.5 uW | whole circuit with the sequencer's routed netlist on transistors, `power`, 192b87c |
-| Analog leakage, EN low | 25 C, three corners | 0.34 to 0.59 nA (whole IP 6.6 to 13.6 nA) | 50 nA | after a scan, routed sequencer, `standby`, 192b87c |
-| Supply current, EN low, clock running | fast, 110 C | 155.7 nA (analog core 6.4 nA) | 100 nA (stretch, missed) | after a scan, routed sequencer, `standby`, 192b87c |
-| Wake, V_LTCSR within 0.5% and VTEMP within 1 mV | three corners | 1.73 to 3.91 us | 30 us | schematic regulator, `wake` |
-| Regulator phase margin | sensor and ladders as load | 79.4 to 80.6 deg | 50 deg | schematic, `ldo_loop` |
-| Test buffer phase margin | 20 pF, 1 Mohm tester | 67.1 to 68.5 deg | 50 deg | schematic, `buf_loop` |
-| ATEST error 200 us after a TM change | fast, 110 C | -0.021 mV | ±2 mV | extracted test mux, `atest` |
-| Comparator offset | code 0000, 85 C trip | 0.69 to 0.86 mV | | extracted sensor, `model` |
-| Model against transistors, VTEMP | 16 codes, 0 to 110 C | 0.71 to 1.03 mV | ±3 mV | model and extracted sensor, `model` |
+| Trip error after trim, 10 and 105 C | three corners | -0.82 to +0.74 C | ±4 C | extracted trip path, `trip`, 4ba0644 |
+| Trip error after trim, 35, 85 and 95 C | three corners | -0.80 to +0.51 C | ±3 C | extracted trip path, `trip`, 4ba0644 |
+| Trip error after trim, 30 mismatch samples | typical, worst sample | +1.31 C | ±5 C | extracted trip path with mismatch, `trip`, 4ba0644 |
+| Trip error after trim, supply moved | trimmed at 1.8 V, read at 1.62 to 1.98 V | -0.84 to +1.03 C | ±3 C (±4 C outer) | extracted trip path, `trip_supply`, 4ba0644 |
+| Trip error before trim | code 0000, three corners | -4.59 to +7.42 C | reported | extracted trip path, `trip`, 4ba0644 |
+| Trim code found at 60 C | typical, slow, fast | 1100, 1011, 0100 | 3 codes from either end | extracted trip path, `trip`, 4ba0644 |
+| Sensor slope | code 0000, 0 to 110 C | -3.81 to -3.74 mV/C | -3.0 to -4.0 mV/C | extracted sensor, `slope`, 4ba0644 |
+| Slope against typical | | -0.94 to +0.91% | ±5% | extracted sensor, `slope`, 4ba0644 |
+| Slope change over the 16 codes | | 1.54 to 1.87% | 2% | extracted sensor and trim ladder, `slope`, 4ba0644 |
+| Scan time, EN and START to DONE | three corners | 38.9 us from EN (36.9 us from START, `power`) | 100 us | whole circuit on transistors, sequencer RTL co-simulated, `whole`, 4ba0644 |
+| Wrong codes, one scan in each of six bands | three corners | 0 | 0 | whole circuit, `whole`, 4ba0644 |
+| Average power | 125 scans/s, typical | 0.182 uW | 0.5 uW | whole circuit with the sequencer's routed netlist on transistors, `power`, 4ba0644 |
+| Analog leakage, EN low | 25 C, three corners | 0.42 to 0.67 nA (whole IP 6.7 to 13.7 nA) | 50 nA | after a scan, routed sequencer, `standby`, 4ba0644 |
+| Supply current, EN low, clock running | fast, 110 C | 155.9 nA (analog core 6.6 nA) | 100 nA (stretch, missed) | after a scan, routed sequencer, `standby`, 4ba0644 |
+| Wake, V_LTCSR within 0.5% and VTEMP within 1 mV | three corners | 1.75 to 3.95 us | 30 us | schematic regulator, extracted sensor and ladders, `wake`, 4ba0644 |
+| Regulator phase margin | sensor and ladders as load | 79.3 deg at the worst corner | 50 deg | schematic regulator, `ldo_loop`, 4ba0644 |
+| Test buffer phase margin | 20 pF, 1 Mohm tester | 67.1 deg at the worst corner | 50 deg | schematic, `buf_loop`, 4ba0644 |
+| ATEST error 200 us after a TM change | fast, 110 C | -0.021 mV | ±2 mV | extracted test mux, `atest`, 4ba0644 |
+| Comparator offset, systematic | code 0000, 85 C trip | 0.60 to 0.94 mV | | extracted trip path, `model`, 4ba0644 |
+| Model against transistors, VTEMP | 16 codes, 0 to 110 C | 0.70 to 1.03 mV | ±3 mV | model and extracted sensor, `model`, 4ba0644 |
 
 A scan draws 19.6 uA and test mode 27.2 uA at typical (see Supply current). The comparator
 offset is the systematic part only, and its mismatch is part of the 30 samples above.
@@ -350,16 +352,16 @@ its own mismatch, trimmed each at 60 C and found its trips (sensor and muxes ext
 
 No die whose search ended inside the range missed a trip limit. The window is set by the sensor's
 process terms, each the change of the untrimmed reading for one sigma of the kit's statistics
-(`process_window` in `.ci/run` on a clean clone of 745e399, sensor and muxes extracted): the pfet threshold +3.9 C (M3's source-gate voltage), the res_high_po
+(`process_window` in `.ci/run` on a clean clone of 4ba0644, trip path extracted): the pfet threshold +3.9 C (M3's source-gate voltage), the res_high_po
 sheet -3.8 C (RA against M1), active CD +3.0 C (M1's width), the nfet threshold +1.9 C and poly CD
 -1.0 C. The four bits span about 17.5 C, and the typical part trims to 1100, so the trim reaches
-0.71 sigma toward cold and 1.95 sigma toward hot from it. It cannot be moved toward the process
+0.71 sigma toward cold and 1.96 sigma toward hot from it. It cannot be moved toward the process
 mean, because the slow and fast corners must each keep three codes to their end (design notes,
 Process window).
 
-At the locked corners mismatch alone moves the code by about 0.9 codes. In CI's draw of 30
-samples at typical every trip holds its limit with at least 1.63 C to spare (35 C trip, sample 25,
-`.ci/run` on 745e399). Another draw of 30 samples (seed
+At the locked corners mismatch alone moves the code by about one code (sigma 1.06 codes in CI's
+draw of 30 samples at typical). In that draw every trip holds its limit with at least 1.93 C to
+spare (95 C trip, sample 7, `.ci/run` on 4ba0644, trip path extracted). Another draw of 30 samples (seed
 7) at the fast corner, run on cc7a55f for review R26, left 1.38 C to spare and ended one code from
 the end, so mismatch can take up nearly all of the three codes that the corners keep.
 
@@ -368,14 +370,14 @@ is rejected. Most rejects read cold (45 of the 53 ended on 1000).
 
 The trim does not cover a skew between nfet and pfet or between transistors and resistors as
 large as the kit's named crossings. There the search ends on an end code and the trips after trim
-are off by 13 to 21 C (`crossing` bench in `.ci/run` on a clean clone of 745e399, sensor extracted):
+are off by 13 to 21 C (`crossing` bench in `.ci/run` on a clean clone of 4ba0644, trip path extracted):
 
 | Crossing | Code | Worst trip error after trim |
 |---|---|---|
-| ss transistors, low resistors, 1.62 V | 0111 | -17.2 C |
+| ss transistors, low resistors, 1.62 V | 0111 | -17.1 C |
 | ff transistors, high resistors, 1.98 V | 1000 | +16.3 C |
 | sf transistors, 1.62 V | 1000 | +20.6 C |
-| fs transistors, 1.62 V | 0111 | -13.3 C |
+| fs transistors, 1.62 V | 0111 | -13.2 C |
 
 These rows, and the two window rows, are open and listed in signoff/pending with their attempts.
 
@@ -397,7 +399,7 @@ These rows, and the two window rows, are open and listed in signoff/pending with
 | Total | about 34000 | blocks only, without top-level wiring and the pad |
 
 The drawn areas are the `area_um2` figures of each cell's own configuration (`signoff run
-signoff/CELL.toml`) in CI_RUN. The sequencer is the die of `seq_flow`. The three estimates are
+signoff/CELL.toml`) in `.ci/run` on a clean clone of 4ba0644. The sequencer is the die of `seq_flow`. The three estimates are
 from the working tree of 2026-12-24, by `scripts/area_estimate.py` (each device's footprint with
 its spacing from the schematic, scaled by the ratio of the drawn sensor to its own estimate, 0.93),
 and rounded; the regulator's MIM capacitors can be placed over other devices, so they are likely

@@ -571,7 +571,9 @@ their wire loads):
 | fast | schematic | -0.146 | 0.320 | -0.112 | -0.281 | -0.449 |
 
 Every trip moves by 0.05 to 0.15 C (at most at fast, 105 C), inside the 0.2 C the drawn trip path
-was allowed. The extracted path reads hotter at each trip, mostly since the schematics' wire loads
+was allowed. `.ci/run` on a clean clone of 4ba0644 gave the same extracted trips, 1.312 C for the
+worst of the 30 mismatch samples (typical, sample 3) and -4.03 mV for the comparator's own offset
+row. The extracted path reads hotter at each trip, mostly since the schematics' wire loads
 on VREFSEL and the comparator inputs are larger than the extracted ones.
 
 ## Real-number model
@@ -858,6 +860,16 @@ Magic's DRC.
   near the turnover at ss could still be turning then (the StrongARM at the rails, the hold latch
   not yet), which read as a wrong decision; such a decision now gets the 100 ns transient, and only
   a disagreement there fails.
+- CI on a clean clone of f9afc17 failed `level_comparator_bottom` and `level_comparator_top` at
+  typical (-1000 mV, the bench's mark for a wrong decision) and at one more corner. The
+  current-limited tail decides 7 to 9 ns after the clock edge, past the edge's breakpoints, and at
+  ngspice's default reltol and trtol the `levels` bench's comparator transient (a 40 ns step limit)
+  integrated the regeneration to the wrong side: +2 mV at 1.25 and 1.4 V came out low. With a
+  0.2 ns step limit, a 20 ps step or reltol 1e-4 every decision from 0.85 to 1.4 V is right. The
+  comparator deck of `levels` now runs at reltol 1e-4, as the core deck and the offset bench do
+  (comparator bottom 400, 375 and 475 mV, top 375, 200 and 575 mV at typical, slow and fast, from
+  `signoff sim signoff/tcsr.toml levels` on the change). The scan decks run at trtol 1, where 5 and
+  20 mV decisions were right at every step setting tried.
 
 - With EN low the whole IP drew 397 nA at fast, 110 C (`standby` bench), against the 100 nA stretch
   row. We had put it down to the wide devices of the regulator's pass stage and the follower, and a
