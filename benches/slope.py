@@ -10,13 +10,13 @@ from tcsrlib.ngspice import Session  # noqa: E402
 SWEEP = "dc temp 0 110 5"
 
 
-def code_slopes(session, vdd):
+def code_slopes(session, vdd, codes=trim.CODES):
     core = trimsearch.Core(session, vdd)
     core.set(p_aen=1, p_ben=0)
     core.select_monitor(-1)
     core.select_reference(0)
     slopes, curves = {}, {}
-    for code in trim.CODES:
+    for code in codes:
         core.select_code(code)
         session.command(SWEEP)
         temps = session.vector("temp-sweep")
@@ -42,10 +42,10 @@ def main():
                              decks.core_deck(header, env["SIGNOFF_NETLIST"], work)))
     slopes, curves = code_slopes(session, float(env["SIGNOFF_VDD"]))
 
-    # TYPICAL, SAME RUN
+    # TYPICAL, SAME RUN: code 0000 only, the one the rows compare
     session.load(decks.write(os.path.join(work, "core_typical.sp"),
                              decks.core_deck(typical, env["SIGNOFF_NETLIST"], work)))
-    typical_slopes, _ = code_slopes(session, 1.8)
+    typical_slopes, _ = code_slopes(session, 1.8, codes=[0])
 
     temps, volts = curves[0]
     line = [volts[0] + slopes[0] * 1e-3 * (t - temps[0]) for t in temps]

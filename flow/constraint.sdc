@@ -23,8 +23,11 @@ set_input_delay {*}$outside -max 100 [get_ports CMP]
 set_input_delay {*}$outside -min 1 [get_ports CMP]
 
 # TRIM carries fuse values that settle at power-up. Timing them from the edge keeps the TSEL
-# paths bounded without an exception.
+# paths bounded for setup. They never change while CLK runs, so a hold race on the feedthrough
+# to TSEL and TSELB cannot happen: without port buffers it read about -0.04 ns at fast, and the
+# 0.2 ns hold margin would pad each of the eight paths with delay cells that only leak.
 set_input_delay {*}$outside 0 [get_ports {TRIM[*]}]
+set_false_path -hold -from [get_ports {TRIM[*]}] -to [get_ports {TSEL[*] TSELB[*]}]
 
 # OUTPUTS
 set_output_delay {*}$outside -max 200 [all_outputs]

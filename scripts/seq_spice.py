@@ -67,15 +67,19 @@ def write_netlist(design, top, orders, source, port_order=None):
     module = design["modules"][top]
 
     # PORTS
+    # A port on the net of an earlier one is a feedthrough (the static TRIM bits to TSEL and TSELB
+    # without port buffers): a subcircuit cannot name one node twice, so a zero-volt source joins it.
     ports = []
     net_name = {}
+    feedthroughs = []
     for name, port in module["ports"].items():
         for bit_name, bit in port_bits(name, port):
             if not isinstance(bit, int):
                 sys.exit(f"port {bit_name} is tied to a constant; map it to a tie cell")
             if bit in net_name:
-                sys.exit(f"ports {net_name[bit]} and {bit_name} share one net; buffer one of them")
-            net_name[bit] = bit_name
+                feedthroughs.append(f"V{bit_name} {bit_name} {net_name[bit]} 0")
+            else:
+                net_name[bit] = bit_name
             ports.append(bit_name)
     if port_order is not None:
         if sorted(port_order) != sorted(ports):
@@ -122,6 +126,8 @@ def write_netlist(design, top, orders, source, port_order=None):
         "",
         wrap([".subckt", top, "VDD", "VSS"] + ports),
     ]
+    if feedthroughs:
+        header += [f"* {len(feedthroughs)} feedthroughs, a wire each in the netlist"] + feedthroughs
     return "\n".join(header + lines + [".ends", ""])
 
 

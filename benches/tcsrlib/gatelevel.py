@@ -8,8 +8,16 @@ SEQ_GATES = os.path.join(decks.ROOT, "build", "seq", "seq_routed.spice")
 # A transient of the kit flops miscounts when ngspice steps too far around a clock edge: with a
 # 200 ns print step the synthesised netlist missed the first gated edge at 100 C, and with a 1 ns
 # print step but a 50 ns maximum step the routed one counted a wake of 10 periods (review R24).
+# With clkbuf_2 clock buffers and no port buffers, a 10 ns maximum step missed one toggle of the
+# wake counter at ff, 1.98 V, 25 C, and a 5 ns one two toggles at ff, 110 C: a flop's output
+# jumped at the clock edge's first time point, before CLK had moved. Extra corners in the clock
+# wave 1, 2 and 4 ns after each rising edge fixed the first but not a miscount at ss, 25 C. The
+# decks now also take trtol 1, as the scan deck of `whole` does: each failing case then counts
+# right at 10 ns, as at a 1 ns maximum step, and the comparator's decisions stay on their side
+# (the `levels` bench saw them integrated wrongly at the default tolerances).
 PRINT_STEP = 10e-9
 MAX_STEP = 10e-9
+TRTOL = 1
 
 CORE_PINS = ("AEN AENB BEN BENB TSEL_0 TSEL_1 TSEL_2 TSEL_3 TSELB_0 TSELB_1 TSELB_2 TSELB_3 "
              "RSEL_0 RSEL_1 RSEL_2 RSEL_3 RSEL_4 RSELB_0 RSELB_1 RSELB_2 RSELB_3 RSELB_4 "
@@ -59,7 +67,8 @@ def deck(header, netlist, trim_levels, en_edges, start_edges, stop, seq_netlist=
     lines += ["* CLOCK AND CONTROLS",
               "* 0.5 ns clock edges as a piecewise-linear wave; EN and START move 100 ns after a",
               "* rising clock edge, every pin through 1 kohm and a kit buffer",
-              "VCLK CLK_SRC 0 pwl(0 0 0.5u 0 0.5005u {vdd} 1u {vdd} 1.0005u 0 1.5u 0) r=0.5u",
+              "VCLK CLK_SRC 0 pwl(0 0 0.5u 0 0.5005u {vdd} 0.501u {vdd} 0.502u {vdd} 0.504u {vdd} 1u {vdd}"
+              " 1.0005u 0 1.5u 0) r=0.5u",
               f"VEN EN_SRC 0 {pins_wave(en_edges)}",
               f"VSTART START_SRC 0 {pins_wave(start_edges)}"]
     for pin in ("CLK", "EN", "START"):
@@ -75,7 +84,7 @@ def deck(header, netlist, trim_levels, en_edges, start_edges, stop, seq_netlist=
     lines += ["", "* SEQUENCER AND ANALOG CORE",
               f"XSEQ VDDD 0 {SEQ_PINS} seq",
               f"XCORE VDDA 0 VREF {CORE_PINS} CMP ATEST tcsr_core", ""]
-    lines += [".option method=gear",
+    lines += [f".option method=gear trtol={TRTOL}",
               ".control",
               "set num_threads=1",
               "save " + " ".join(PROBES),

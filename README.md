@@ -268,10 +268,12 @@ as the gates' level-sensitive clear does. One of its six scans raises START with
 (`make seq-routed` takes `rtl/seq.sv` through the stock flow and types the routed Verilog out as
 kit cells). Each trims the core at 60 C, runs one scan and fails on a wrong TEMP or a wrong count of
 wake, slot or comparator-clock periods against the lengths that `make seq-params` reads out of
-`rtl/seq.sv`. Their decks integrate with `method=gear`, a 10 ns print step and a 10 ns maximum step
-and drive CLK as a piecewise-linear wave with 0.5 ns edges. With a 200 ns print step ngspice
-missed the first gated edge of the synthesised netlist at 100 C, and with a 50 ns maximum step it
-counted a 10-period wake on the routed one (design notes, Sequencer on transistors).
+`rtl/seq.sv`. Their decks integrate with `method=gear` at trtol 1, a 10 ns print step and a 10 ns
+maximum step, and drive CLK as a piecewise-linear wave with 0.5 ns edges and extra corners 1, 2 and 4 ns after
+each rising edge. With a 200 ns print step ngspice missed the first gated edge of the synthesised
+netlist at 100 C, with a 50 ns maximum step it counted a 10-period wake on the routed one, and
+at the default trtol the routed netlist without port buffers missed toggles of the wake counter
+at ff and ss (design notes, Sequencer on transistors and Sequencer leakage).
 
 The trim searches are operating points of the analog core in one ngspice session (the shared
 library, driven from Python). The selects are held by kit inverters whose inputs are tied to
