@@ -373,3 +373,20 @@ covered here; the rows on power across the range follow with the early-stop scan
        and the README records its wall time and each bench's run-minutes: 975 s and 95
        core-minutes on 745e399, ``trip`` 21 run-minutes.
      - README, CI
+   * - R34
+     - At the hot end the IP is over the specification's power: ``power`` at fast (ff, 1.98 V,
+       110 C) gives 0.5288 uW, 307.6 nW of it idle leakage in the routed sequencer.
+     - serious
+     - The sequencer's flow leaves out what a 1 MHz block does not need (R38). A row of our own,
+       ``power_hot``, holds 0.5 uW at fast; the datasheet gives the power at the three corners.
+       The scan that stops when its code is known (R37, R39 to R41) follows.
+     - row ``power_hot``; ``power`` at slow
+   * - R38
+     - The routed sequencer leaks 149 nA at fast, 110 C with CLK running against 57 nA
+       synthesised: 43 port buffers, a clock tree of 16x buffers and upsized gates.
+     - serious
+     - No port buffering, clkbuf_1 and clkbuf_2 for the clock tree, no logic cell above drive 1;
+       the static TRIM feedthroughs are false paths for hold only, with the reason in the SDC
+       (design notes, Sequencer leakage). The gate-level decks run at trtol 1, since the new
+       netlist miscounted at the default tolerance.
+     - rows ``standby`` (stretch), ``flow_violations``, ``flow_hold``; ``seq_spice`` unit tests

@@ -26,7 +26,27 @@ CLK 1 MHz, START, EN -> seq (clock gate, wake, reference stepping, latching, tes
 
 ## Results
 
-This work draws the rest of the trip path: the reference ladder, the trim ladder, the reference mux
+The latest work takes the first part of the power issue: the routed sequencer's leakage at the hot
+end (review R34, R38). The flow now leaves the ports unbuffered, builds the clock tree from
+clkbuf_1 and clkbuf_2 and uses no logic cell above drive 1; the static TRIM feedthroughs are false
+paths for hold only (design notes, Sequencer leakage). The scan that stops when its code is known
+is not built yet. From `.ci/run` on a clean clone of 8f032aa with an empty HOME:
+
+| Row | Bench | Figure | Limit | Status |
+|---|---|---|---|---|
+| `power_hot` (ours) | `power` | 0.4025 uW at fast, 110 C (1.729 nJ a scan, 186.4 nW idle) | at most 0.5 uW | met |
+| `power` | `power` | 0.1780 uW at typical (1.296 nJ a scan, 16.0 nW idle) | at most 0.5 uW | met |
+| `power_goal` (stretch) | `power` | 0.1780 uW at typical | at most 0.25 uW | met |
+| `standby` (stretch) | `standby` | 92.7 nA at fast, 110 C (6.6 nA analog) | at most 100 nA | met |
+| `idle_static` | `standby` | 0.674 nA at fast, 25 C | at most 50 nA | met |
+| `flow_violations`, `flow_hold`, `flow_setup` | `seq_flow` | 0 violations, 0.242 ns hold and 796.3 ns setup slack | 0, at least 0 | met |
+
+Against 4ba0644 the power at fast fell from 0.5288 uW (923501e) to 0.4025 uW and the standby
+current at fast, 110 C from 155.9 to 92.7 nA; the routed sequencer has 200 cells instead of 234.
+Every other row gave the same figure as on 4ba0644.
+
+
+The work before draws the rest of the trip path: the reference ladder, the trim ladder, the reference mux
 and the comparator, each by one klayout.db script, DRC and LVS clean, each with a row of its own
 and SIGNOFF PASS in its own configuration. Every `tcsr` bench now simulates the sensor, both
 ladders, the three muxes and the comparator as extracted; the regulator, the test buffer and the
@@ -282,41 +302,47 @@ step needs a `reset`, which reloads the kit models (about 1.5 s a step against 0
 
 ## CI
 
-`.ci/run` on a clean clone of 4ba0644, with an empty HOME and nothing else running on the 8-core
-machine, passed in 1332 s of wall time and 139 core-minutes (user and system time of the whole
-run, 8325 s): SIGNOFF PASS for `comparator`, `ref_ladder`, `ref_mux`, `sensor`, `test_mux`,
-`trim_ladder` and `trim_mux`, and SIGNOFF OPEN for `tcsr` with 42 of 53 spec items met, every
-failure on the pending list, and 3 of 3 planted faults caught (124 s). The unit tests passed (334).
-The `tcsr` spec stage took 998 s. Each bench's summed run-minutes (each run folder from its command
+`.ci/run` on a clean clone of 8f032aa, with an empty HOME and nothing else running on the 8-core
+machine, passed in 1327 s of wall time and 128 core-minutes (user and system time of the whole
+run, 7659 s): SIGNOFF PASS for `comparator`, `ref_ladder`, `ref_mux`, `sensor`, `test_mux`,
+`trim_ladder` and `trim_mux`, and SIGNOFF OPEN for `tcsr` with 43 of 54 spec items met, every
+failure on the pending list, and 3 of 3 planted faults caught (113 s). The unit tests passed (339).
+The `tcsr` spec stage took 1032 s. Each bench's summed run-minutes (each run folder from its command
 file to its last written file, eight runs at once), and when its first run started and its last
 ended, in minutes from the start of the stage:
 
 | Bench | Runs | Run-minutes | Longest run | First start | Last end |
 |---|---|---|---|---|---|
-| `standby` | 4 | 34.9 | 9.2 | 7.1 | 16.5 |
-| `trip` | 33 | 32.7 | 2.2 | 0.3 | 7.4 |
-| `slope` | 3 | 15.4 | 5.5 | 0.0 | 5.5 |
-| `whole` | 3 | 8.7 | 3.2 | 0.0 | 3.2 |
-| `power` | 1 | 8.6 | 8.6 | 6.8 | 15.4 |
-| `model` | 3 | 8.0 | 3.0 | 7.9 | 10.9 |
-| `trip_supply` | 3 | 5.1 | 2.0 | 12.2 | 15.9 |
-| `crossing` | 1 | 2.9 | 2.9 | 12.1 | 14.9 |
-| `settle` | 3 | 2.2 | 0.7 | 10.4 | 11.9 |
-| `seq_flow` | 1 | 1.5 | 1.5 | 10.4 | 11.9 |
-| `buf_loop` | 3 | 1.3 | 0.5 | 7.4 | 7.9 |
-| `levels` | 3 | 1.3 | 0.6 | 11.6 | 12.5 |
-| `wake` | 3 | 1.3 | 0.6 | 0.0 | 0.9 |
-| `process_window` | 1 | 0.7 | 0.7 | 13.9 | 14.6 |
-| `ldo_loop` | 3 | 0.1 | 0.0 | 7.4 | 7.5 |
-| `seq_tb` | 1 | 0.0 | 0.0 | 10.4 | 10.4 |
-| `atest` | 1 | 0.0 | 0.0 | 7.8 | 7.9 |
+| `standby` | 4 | 32.9 | 8.5 | 5.6 | 14.3 |
+| `trip` | 33 | 28.6 | 1.7 | 0.2 | 6.0 |
+| `power` | 2 | 15.8 | 8.5 | 5.5 | 17.1 |
+| `slope` | 3 | 9.2 | 3.3 | 0.0 | 3.3 |
+| `whole` | 3 | 7.4 | 2.6 | 0.0 | 2.6 |
+| `model` | 3 | 7.3 | 2.7 | 6.3 | 9.1 |
+| `trip_supply` | 3 | 5.0 | 1.8 | 11.1 | 14.6 |
+| `crossing` | 1 | 2.3 | 2.3 | 10.9 | 13.2 |
+| `settle` | 3 | 1.8 | 0.6 | 9.1 | 10.6 |
+| `seq_flow` | 1 | 1.3 | 1.3 | 8.7 | 10.0 |
+| `buf_loop` | 3 | 1.2 | 0.4 | 5.9 | 6.4 |
+| `levels` | 3 | 1.1 | 0.4 | 10.3 | 11.1 |
+| `wake` | 3 | 0.9 | 0.4 | 0.0 | 0.6 |
+| `process_window` | 1 | 0.6 | 0.6 | 13.2 | 13.8 |
+| `ldo_loop` | 3 | 0.1 | 0.0 | 5.8 | 5.9 |
+| `seq_tb` | 1 | 0.0 | 0.0 | 8.7 | 8.7 |
+| `atest` | 1 | 0.0 | 0.0 | 6.3 | 6.3 |
 
-Against 745e399 the run costs 44 core-minutes more, most of it in the benches that now simulate the
-extracted ladders and comparator: `trip` 21.0 to 32.7 run-minutes, `slope` 9.9 to 15.4, `whole`
-5.4 to 8.7, `model` 5.1 to 8.0, `trip_supply` 2.4 to 5.1 and `crossing` 1.4 to 2.9; the
-comparator's own 90 offset searches take about a minute on eight cores. A two-core machine needs
-about 70 minutes for the whole run, inside the two hours that 150 core-minutes allow, but with
-11 core-minutes to spare; the `trip` bench's searches are the next lever.
+The `power` bench now runs at fast as well (row `power_hot`), and the gate-level decks run at trtol
+1, which took 23 to 58% more time in scratch runs of one scan. The whole run still cost 11
+core-minutes less than on 4ba0644: `slope` now sweeps the typical corner at code 0000 only (15.4 to
+9.2 run-minutes), `standby` went from 34.9 to 32.9 with the leaner sequencer, and `trip`, unchanged,
+from 32.7 to 28.6 (the spread between runs). A two-core machine needs about 64 minutes (128 core-minutes over two cores), inside the two hours
+that 150 core-minutes allow.
+
+Earlier, `.ci/run` on a clean clone of 4ba0644 (the trip path drawn) passed in 1332 s and 139
+core-minutes with the same verdicts and 42 of 53 `tcsr` items met; `trip` took 32.7 run-minutes,
+`standby` 34.9, `slope` 15.4, `whole` 8.7, `power` 8.6 (typical only) and `model` 8.0. Against
+745e399 that run cost 44 core-minutes more, most of it in the benches that then first simulated
+the extracted ladders and comparator.
 
 Earlier, `.ci/run` on a clean clone of 745e399, with an empty HOME and nothing else running on the 8-core
 machine, passed in 975 s of wall time and 95 core-minutes (user and system time of the whole run,

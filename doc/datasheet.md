@@ -3,7 +3,7 @@
 The TCSR thermometer is a temperature-compensated self-refresh sensor for a low-power DRAM in
 SKY130, one 1.62 to 1.98 V supply. On each START pulse it compares an NMOS-resistor CTAT sensor
 with five ladder references, one at a time, and latches a thermometer code for the refresh trip
-points 10, 35, 85, 95 and 105 C, about 37 us after START. At 125 scans per second it draws 0.181 uW. A
+points 10, 35, 85, 95 and 105 C, about 37 us after START. At 125 scans per second it draws 0.178 uW at 25 C and 0.40 uW at 110 C (typical and fast corners). A
 single trim at 60 C sets the sensor offset through four fuse pins, and a test mode puts the
 sensor, the regulated ladder supply V_LTCSR or the selected trip reference on the ATEST pad.
 
@@ -79,10 +79,11 @@ idle with DONE low.
 
 ## Characteristics
 
-Figures are from `.ci/run` on a clean clone of 4ba0644 (the bench logs and report of its `signoff
-run signoff/tcsr.toml`) where the row says 4ba0644, from `.ci/run` on a clean clone of 192b87c where
+Figures are from `.ci/run` on a clean clone of 8f032aa (the routed sequencer without port buffers)
+where the row says 8f032aa, from `.ci/run` on a clean clone of 4ba0644 (the bench logs and report
+of its `signoff run signoff/tcsr.toml`) where the row says 4ba0644, from `.ci/run` on a clean clone of 192b87c where
 the row says 192b87c, and from `signoff run signoff/tcsr.toml` on a clean clone of 561c889, the
-design before the 36-cycle scan and the wider reference mux, otherwise. In 4ba0644 the sensor, both
+design before the 36-cycle scan and the wider reference mux, otherwise. In 4ba0644 and 8f032aa the sensor, both
 ladders, the three muxes and the comparator are simulated as extracted from their layouts (the
 whole trip path), and the regulator, the test buffer and the pad cell as schematics with wire
 loads; in the older runs only the sensor, the trim mux and the test mux were extracted. The
@@ -103,9 +104,10 @@ capacitors high) and fast (ff, 1.98 V, 110 C, resistors and capacitors low).
 | Slope change over the 16 codes | | 1.54 to 1.87% | 2% | extracted sensor and trim ladder, `slope`, 4ba0644 |
 | Scan time, EN and START to DONE | three corners | 38.9 us from EN (36.9 us from START, `power`) | 100 us | whole circuit on transistors, sequencer RTL co-simulated, `whole`, 4ba0644 |
 | Wrong codes, one scan in each of six bands | three corners | 0 | 0 | whole circuit, `whole`, 4ba0644 |
-| Average power | 125 scans/s, typical | 0.182 uW | 0.5 uW | whole circuit with the sequencer's routed netlist on transistors, `power`, 4ba0644 |
-| Analog leakage, EN low | 25 C, three corners | 0.42 to 0.67 nA (whole IP 6.7 to 13.7 nA) | 50 nA | after a scan, routed sequencer, `standby`, 4ba0644 |
-| Supply current, EN low, clock running | fast, 110 C | 155.9 nA (analog core 6.6 nA) | 100 nA (stretch, missed) | after a scan, routed sequencer, `standby`, 4ba0644 |
+| Average power | 125 scans/s, typical | 0.178 uW | 0.5 uW | whole circuit with the sequencer's routed netlist on transistors, `power`, 8f032aa |
+| Average power, hot end | 125 scans/s, fast, 110 C | 0.402 uW | 0.5 uW (row `power_hot`, ours) | the same, `power`, 8f032aa |
+| Analog leakage, EN low | 25 C, three corners | 0.42 to 0.67 nA (whole IP 7.5 to 11.8 nA) | 50 nA | after a scan, routed sequencer, `standby`, 8f032aa |
+| Supply current, EN low, clock running | fast, 110 C | 92.7 nA (analog core 6.6 nA) | 100 nA (stretch, met) | after a scan, routed sequencer, `standby`, 8f032aa |
 | Wake, V_LTCSR within 0.5% and VTEMP within 1 mV | three corners | 1.75 to 3.95 us | 30 us | schematic regulator, extracted sensor and ladders, `wake`, 4ba0644 |
 | Regulator phase margin | sensor and ladders as load | 79.3 deg at the worst corner | 50 deg | schematic regulator, `ldo_loop`, 4ba0644 |
 | Test buffer phase margin | 20 pF, 1 Mohm tester | 67.1 deg at the worst corner | 50 deg | schematic, `buf_loop`, 4ba0644 |
@@ -113,7 +115,17 @@ capacitors high) and fast (ff, 1.98 V, 110 C, resistors and capacitors low).
 | Comparator offset, systematic | code 0000, 85 C trip | 0.60 to 0.94 mV | | extracted trip path, `model`, 4ba0644 |
 | Model against transistors, VTEMP | 16 codes, 0 to 110 C | 0.70 to 1.03 mV | ±3 mV | model and extracted sensor, `model`, 4ba0644 |
 
-A scan draws 19.6 uA and test mode 27.2 uA at typical (see Supply current). The comparator
+Average power at 125 scans per second at each corner's own temperature, whole circuit with the
+routed sequencer (8f032aa) on transistors; each scan reads the code band of its temperature:
+
+| Corner | Temperature | Code band, TEMP | Scan energy | Idle, EN high | Average power | Source |
+|---|---|---|---|---|---|---|
+| slow (ss, 1.62 V) | 0 C | below 10 C, 00000 | 1.015 nJ | 11.5 nW | 0.138 uW | `signoff sim signoff/tcsr.toml power --corner slow` on 8f032aa |
+| typical (tt, 1.8 V) | 25 C | 10 to 35 C, 00001 | 1.296 nJ | 16.0 nW | 0.178 uW | `power`, `.ci/run` on 8f032aa |
+| fast (ff, 1.98 V) | 110 C | above 105 C, 11111 | 1.729 nJ | 186.4 nW | 0.402 uW | `power`, `.ci/run` on 8f032aa |
+
+Every scan still makes five decisions; the scan that stops when its code is known is not built
+yet. A scan draws 19.6 uA and test mode 27.2 uA at typical (see Supply current). The comparator
 offset is the systematic part only, and its mismatch is part of the 30 samples above.
 
 ![VTEMP against temperature at code 0000, extracted sensor and model](vtemp.png)
@@ -162,75 +174,76 @@ of 2026-12-25, whose sequencer has 6 wake and 6 slot cycles) gives:
 | Scan, mean from START to DONE | 19.8 | 24.1 | uA |
 | Test mode, TM = 01, 15 to 30 us after entry | 27.5 | 34.4 | uA |
 
-At fast, 110 C, the routed netlist doubles the current at rest, past the 100 nA of the standby
-stretch row. In test mode, where the gated clock runs, the routed netlist draws 0.4 to 0.5 uA
+At fast, 110 C, that routed netlist doubled the current at rest, past the 100 nA of the standby
+stretch row. Since 8f032aa the routed netlist has no port buffers, a clock tree of clkbuf_2 and no
+logic cell above drive 1, and `standby` gives 92.7 nA there (Characteristics); this bench has not
+been rerun on it. In test mode, where the gated clock runs, the routed netlist draws 0.4 to 0.5 uA
 more. The slow corner has not been run on the routed netlist.
 
 ## Digital pins
 
-The digital pins are CMOS and are supplied from VDD. In the routed sequencer each input drives one
-kit cell, and each output is driven by one.
+The digital pins are CMOS and are supplied from VDD. Since 8f032aa the routed sequencer has no
+port buffers: each input drives the kit cells of its logic directly, and each output comes
+straight from the cell that makes it (TEMP[4:0] from dfstp_1 registers, DONE from a dfrtp_1).
+The load of each input with its routed wiring, as timed by `seq_flow` in `.ci/run` on a clean
+clone of 8f032aa at the flow's slow and fast Liberty corners, largest bit of a bus:
 
-| Pin | Cell at the pin | Input pin, tt (fF) | Pin and wiring, slow / fast (fF) |
-|---|---|---|---|
-| CLK | sky130_fd_sc_hd__dlclkp_1 (clock gate) | 4.15 | 8.94 / 9.85 |
-| EN | sky130_fd_sc_hd__buf_2 | 1.73 | 2.90 / 3.18 |
-| START | sky130_fd_sc_hd__clkdlybuf4s15_1 | 2.20 | 2.41 / 2.70 |
-| TM[1:0] | sky130_fd_sc_hd__clkdlybuf4s15_1 | 2.20 | 3.23 / 3.52 |
-| TRIM[3:0] | sky130_fd_sc_hd__clkdlybuf4s15_1 | 2.20 | 3.37 / 3.65 |
-| TEMP[4:0], DONE | driven by sky130_fd_sc_hd__clkdlybuf4s15_1 | | |
+| Pin | Cells at the pin | Load, slow / fast (fF) |
+|---|---|---|
+| CLK | the clock gate (dlclkp_1) | 12.0 / 12.9 |
+| EN | the clears of the 20 registers that have one, and one gate input | 100.0 / 109.2 |
+| START | one register and one half adder | 7.1 / 7.9 |
+| TM[1:0] | a register and up to four gate inputs | 17.3 / 18.7 |
+| TRIM[3:0] | an inverter and, through a wire, the trim mux's selects outside the block | 24.6 / 24.9 |
 
-The cells are those of the routed netlist of `FLOW_HOME=/opt/orfs/flow python3 flow/seq_flow.py`
-on the working tree of 2026-12-24. The input pin capacitance is the `capacitance` of that pin in
-the kit's tt_025C_1v80 Liberty. The last column is the net of each pin with its routed wiring,
-as timed by the same run at the flow's slow and fast Liberty corners, largest bit of a bus. CLK
-runs about 36 um to the clock gate, which doubles its load.
+TRIM[2:0] reach TSEL[2:0] and TRIM[3] reaches TSELB[3] through wires in the block; the other
+four selects are inverters of them.
 
-The inputs have no hysteresis. We swept each input cell on transistors at the three corners
-(`benches/pin_levels.sp`, `signoff sim runs/integrator.toml pin_levels --corner
-typical,slow,fast`, 2026-12-25). The buffers switch within a few mV, so their unity-gain points
-lie beside the threshold:
+The inputs have no hysteresis. The input levels below were swept on transistors for the cells at
+the pins before 8f032aa (`benches/pin_levels.sp`, `signoff sim runs/integrator.toml pin_levels
+--corner typical,slow,fast`, 2026-12-25); the gates that now sit at the pins have not been swept:
 
 | Cell | Typical | Slow (1.62 V, 0 C) | Fast (1.98 V, 110 C) |
 |---|---|---|---|
-| clkdlybuf4s15_1 (START, TM, TRIM) | 0.820 to 0.823 V | 0.729 to 0.731 V | 0.934 to 0.938 V |
-| buf_2 (EN) | 0.795 to 0.819 V | 0.716 to 0.727 V | 0.848 to 0.923 V |
+| clkdlybuf4s15_1 (START, TM, TRIM before 8f032aa) | 0.820 to 0.823 V | 0.729 to 0.731 V | 0.934 to 0.938 V |
+| buf_2 (EN before 8f032aa) | 0.795 to 0.819 V | 0.716 to 0.727 V | 0.848 to 0.923 V |
 | dlclkp_1, CLK, threshold only | 0.809 V | 0.725 V | 0.905 V |
 
-Driven to within 0.3 VDD of either rail, every input is at least 0.22 V clear of these levels,
-which gives the limits in the operating conditions. The clock gate has no unity-gain point above
-its threshold in a DC sweep, because its latch flips between two solutions there.
+Driven to within 0.3 VDD of either rail, every input of those cells was at least 0.22 V clear of
+these levels, which gives the limits in the operating conditions. The clock gate has no
+unity-gain point above its threshold in a DC sweep, because its latch flips between two solutions
+there.
 
-The outputs swing rail to rail. The kit's Liberty limits the load of a clkdlybuf4s15_1 to 160 fF
-at tt and 76 fF at ss, 1.60 V, -40 C, and the delays below are at 20 fF. A load beyond that needs
-a buffer outside the IP.
+The outputs swing rail to rail. The delays below are at 20 fF; a larger load needs a buffer
+outside the IP.
 
 ## Timing
 
-Every figure below is at the pins, against the rising edge of CLK at its own pin, from
-`seq_flow` on the working tree of 2026-12-24. The sequencer is timed routed, with its
-parasitics, at the flow's slow corner (ss, 1.60 V, -40 C, which is slower than any point of the
-operating range) and fast corner (ff, 1.95 V, 100 C). The figures include the 5% derate and the
-clock uncertainty of the SDC (0.2 ns for setup, 0.05 ns for hold), and the inputs are driven by a
-sky130_fd_sc_hd__buf_2.
+Every figure below is at the pins, against the rising edge of CLK at its own pin, from `seq_flow`
+in `.ci/run` on a clean clone of 8f032aa (no port buffers). The sequencer is timed routed, with
+its parasitics, at the flow's slow corner (ss, 1.60 V, -40 C, which is slower than any point of
+the operating range) and fast corner (ff, 1.95 V, 100 C). The figures include the 5% derate and
+the clock uncertainty of the SDC (0.2 ns for setup, 0.05 ns for hold), and the inputs are driven by
+a sky130_fd_sc_hd__buf_2.
 
 | Parameter | Slow | Fast | Unit |
 |---|---|---|---|
-| START setup | 2.19 | 0.76 | ns |
-| START hold | 0.56 | 0.26 | ns |
-| EN setup (rise, recovery of the clear) | 1.62 | 0.62 | ns |
-| EN hold (rise, removal of the clear) | 1.34 | 0.41 | ns |
-| TM setup | 2.55 | 0.85 | ns |
-| TM hold | 0.51 | 0.23 | ns |
-| CLK to TEMP[4:0] | 2.09 to 3.06 | 0.77 to 0.91 | ns |
-| CLK to DONE | 2.25 to 2.58 | 0.78 to 0.88 | ns |
+| START setup | 1.78 | 0.64 | ns |
+| START hold | 1.15 | 0.42 | ns |
+| EN setup (rise, recovery of the clear) | 1.72 | 0.60 | ns |
+| EN hold (rise, removal of the clear) | 1.78 | 0.50 | ns |
+| TM setup | 2.84 | 1.01 | ns |
+| TM hold | 1.14 | 0.42 | ns |
+| CLK to TEMP[4:0] | 1.90 to 2.89 | 0.67 to 0.83 | ns |
+| CLK to DONE | 2.04 to 2.35 | 0.69 to 0.77 | ns |
 
 The flow's SDC assumes that the system moves START, EN and TM between 50 and 150 ns after a
 rising CLK edge, which meets every figure with a wide margin. EN may fall at any time, since it
-clears the sequencer asynchronously. TRIM is not timed against CLK. TSEL follows it through the
-port buffers alone, so a new TRIM reaches the trim mux within a few ns.
+clears the sequencer asynchronously. TRIM is not timed against CLK for hold: the fuses settle at
+power-up and never move while CLK runs. TSEL follows it through a wire or one inverter, so a new
+TRIM reaches the trim mux within a few ns.
 
-The logic alone would run with a 4.04 ns period at the slow corner (register to register, 1.43 ns
+The logic alone would run with a 5.11 ns period at the slow corner (register to register, 1.66 ns
 at fast), so it does not limit the clock. The analog settling does. The wake and each slot last a
 fixed number of clock cycles, so a faster clock shortens the time the regulator, the sensor and
 each reference tap have to settle into the comparator. A slower clock lengthens the scan, which

@@ -690,6 +690,57 @@ hold-buffer cells (the Liberty's leakage sum at ff, 100 C is 2.60 uW against 1.5
 stretch row `standby` is missed at fast, 110 C. It gates nothing and is listed in signoff/pending.
 At 25 C the whole IP draws 6.6 to 13.6 nA with EN low over the three corners.
 
+### Sequencer leakage
+
+At ff, 1.98 V, 110 C the routed sequencer leaked more than the synthesised one (review R34 and
+R38): the flow's port buffers, a clock tree of 16x buffers and gates that ABC had upsized, none of
+which a 1 MHz block needs. `flow/config.mk` now keeps the ports unbuffered (`DONT_BUFFER_PORTS`),
+builds the clock tree from clkbuf_1 and clkbuf_2 (`CTS_BUF_LIST`) and leaves the kit's logic
+cells above drive 1 unused (`DONT_USE_CELLS`). Without port buffers the TRIM bits reach TSEL and
+TSELB through a wire or one inverter, and their hold checks read about -0.04 ns at fast; the 0.2 ns
+hold margin would have padded them with delay cells. TRIM is set by fuses at power-up and never
+moves while CLK runs, so the SDC declares those paths false for hold only, with that reason. Four
+of them are now wires, and `scripts/seq_spice.py` joins a port that shares another port's net
+through a zero-volt source, since a subcircuit cannot name one node twice.
+
+Cells of the routed netlist, with the leakage that the kit's Liberty at ff, 100 C, 1.95 V gives
+them (`make seq-routed` on df3d68d and on 8f032aa):
+
+| Group | Before: cells | Liberty (nW) | After: cells | Liberty (nW) |
+|---|---|---|---|---|
+| port buffers | 43 clkdlybuf4s15_1 | 649 | none | 0 |
+| clock tree and gate | 3 clkbuf_16, 1 bufinv_16, 1 clkinv_4, 1 clkinv_1, 1 dlclkp_1 | 201 | 3 clkbuf_2, 1 clkinv_1, 1 dlclkp_1 | 64 |
+| flops | 15 dfrtp_1, 5 dfstp_1, 4 edfxtp_1 | 868 | the same | 868 |
+| logic | 160 cells, 25 of them above drive 1 | 883 | 171 cells, none above drive 1 (6 buf_1 from placement repair among them) | 922 |
+| total | 234 | 2601 | 200 | 1855 |
+
+The Liberty's leakage is about ten times what the cells draw on transistors here (2601 nW, about
+1.3 uA at 1.95 V, against 149 nA measured), so it served only to rank the groups. On transistors,
+with the analog core in its EN-low state and CLK running (`standby` at fast, 110 C):
+
+| Netlist | Whole IP | Analog core | Sequencer |
+|---|---|---|---|
+| before (`.ci/run` on a clean clone of 4ba0644) | 155.9 nA | 6.6 nA | 149.3 nA |
+| after (`.ci/run` on a clean clone of 8f032aa) | 92.7 nA | 6.6 nA | 86.1 nA |
+
+The stretch row `standby` (100 nA at fast, 110 C) is met. `seq_flow` on 8f032aa finds no violation,
+796.3 ns of setup slack and 0.242 ns of hold slack at the 5% derate (`signoff sim
+signoff/tcsr.toml seq_flow`); the EN pin now loads the clears of all 24 flops directly (100 fF at
+slow) and each TRIM pin 25 fF. The power at fast, 110 C fell from 0.5288 uW (923501e) to 0.4025 uW
+(`.ci/run` on a clean clone of 8f032aa), the idle part from 307.6 to 186.4 nW, and the new row `power_hot` holds the
+specification's 0.5 uW there.
+
+The gate-level scans count the wake and slot periods, and the new netlist made them miscount at
+the default truncation tolerance: at ff, 25 C a 10 ns maximum step missed one toggle of the wake
+counter (13 periods of wake and first slot), at ff, 110 C a 5 ns step missed two (14), and at ss,
+25 C a 10 ns step with extra clock corners missed two and read TEMP 00011 at 25 C. In the failing
+runs a flop's output jumped at the clock edge's first time point, before CLK had moved, and a
+1 ns maximum step counted right. Scratch copies of the three decks, run to 18 us (54 us at ss),
+counted right at trtol 1 and 10 ns, and at reltol 1e-4; the gate-level decks take trtol 1, as the
+`whole` scan deck already did, which took 23 to 58% more time in those scratch runs. The comparator's decisions
+need it as well: the `levels` bench saw the current-limited tail's decision integrated to the
+wrong side at the default tolerances (Design failures, Comparator).
+
 ## Scan length
 
 The comparator decides at the rising edge of CLKC, one clock period before each slot ends. The
