@@ -163,22 +163,22 @@ Idle is read over ten cycles before the scan. The same window after the scan rea
 and 71.8 nA. The scan current does not depend on the number of cycles in a scan, but its energy
 does.
 
-The chip will carry the routed sequencer, which adds a clock tree and a buffer at every port. The
-same bench on the routed netlist (`signoff sim runs/integrator.toml supply_routed`, working tree
-of 2026-12-25, whose sequencer has 6 wake and 6 slot cycles) gives:
+The chip carries the routed sequencer. The same bench on the routed netlist of 8f032aa (no port
+buffers, a clock tree of clkbuf_2, no logic cell above drive 1, 6 wake and 6 slot cycles; `signoff
+sim runs/integrator.toml supply_routed` on 8285b84, sensor, ladders, muxes and comparator
+extracted) gives:
 
-| Mode | Typical | Fast | Unit |
-|---|---|---|---|
-| EN low, CLK running | 9.61 | 154.2 | nA |
-| Idle, EN high, clock gate closed | 9.61 | 153.8 | nA |
-| Scan, mean from START to DONE | 19.8 | 24.1 | uA |
-| Test mode, TM = 01, 15 to 30 us after entry | 27.5 | 34.4 | uA |
+| Mode | Typical | Slow | Fast | Unit |
+|---|---|---|---|---|
+| EN low, CLK running | 8.86 | 7.15 | 92.6 | nA |
+| Idle, EN high, clock gate closed | 8.86 | 7.14 | 93.6 | nA |
+| Scan, mean from START to DONE | 19.5 | 16.9 | 23.6 | uA |
+| Test mode, TM = 01, 15 to 30 us after entry | 27.2 | 22.7 | 33.9 | uA |
 
-At fast, 110 C, that routed netlist doubled the current at rest, past the 100 nA of the standby
-stretch row. Since 8f032aa the routed netlist has no port buffers, a clock tree of clkbuf_2 and no
-logic cell above drive 1, and `standby` gives 92.7 nA there (Characteristics); this bench has not
-been rerun on it. In test mode, where the gated clock runs, the routed netlist draws 0.4 to 0.5 uA
-more. The slow corner has not been run on the routed netlist.
+The window after the scan reads 8.90, 7.19 and 92.4 nA. With its port buffers and 16x clock
+buffers the routed netlist before 8f032aa drew 154.2 nA at rest at fast, 110 C (working tree of
+2026-12-25), past the 100 nA of the standby stretch row; now the rest current at fast is 92.6 nA,
+the same as the `standby` bench's 92.7 nA (Characteristics).
 
 ## Digital pins
 
