@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from tcsrlib import corner  # noqa: E402
+from tcsrlib import corner, decks, search  # noqa: E402
 from tcsrlib.ngspice import Session, SimulationError  # noqa: E402
 
 # the common modes that VTEMP and VREFSEL span over 0 to 110 C
@@ -31,7 +31,8 @@ class Undecided(DecisionError):
     pass
 
 
-def deck(header, netlist):
+def deck(header, netlist, cells):
+    """cells: a file with the kit's inv_1, which drives CLK with a real edge."""
     return "\n".join([
         "* comparator alone, inputs from sources, one clock edge after a clear",
         "* The hold latch is bistable at DC, and at the default reltol an operating point could stop",
@@ -40,13 +41,18 @@ def deck(header, netlist):
         ".option reltol=1e-4",
         f".include {header}",
         f".include {netlist}",
+        f".include {cells}",
         "",
         "VVDD VDD 0 {vdd}",
         "VINP INP 0 0.85",
         "VINN INN 0 0.85",
         f"VENB ENB 0 pwl(0 {{vdd}} {CLEAR_END:g} {{vdd}} {CLEAR_END + 0.1e-9:g} 0)",
-        "* the 1 MHz clock; a decision uses its first rising edge",
-        f"VCLK CLK 0 pulse(0 {{vdd}} {CLOCK_EDGE:g} 0.1n 0.1n 500n 1u)",
+        "* the 1 MHz clock; a decision uses its first rising edge. In the chip CLKC comes straight from",
+        "* a drive-1 register of the sequencer, so two kit inverters give the comparator its edge",
+        f"VCLK CLK_SRC 0 pulse(0 {{vdd}} {CLOCK_EDGE:g} 0.1n 0.1n 500n 1u)",
+        "RCLK CLK_SRC CLK_IN 1k",
+        "XCLKA CLK_IN 0 0 VDD VDD CLK_B sky130_fd_sc_hd__inv_1",
+        "XCLKB CLK_B 0 0 VDD VDD CLK sky130_fd_sc_hd__inv_1",
         "XDUT VDD 0 ENB INP INN CLK OUT comparator",
         "* about one kit gate input, as in the core deck",
         "COUT OUT 0 2f",
@@ -118,13 +124,7 @@ def turnover(decide, guess=0.0, step=FIRST_STEP, tolerance=TOLERANCE, widest=WID
             low, high, step = high, min(high + 2 * step, widest), 2 * step
             if decide(high):
                 break
-    while high - low > tolerance:
-        middle = 0.5 * (low + high)
-        if decide(middle):
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
+    return search.narrow(decide, low, high, tolerance)
 
 
 def sweep(decide, differences):
@@ -148,7 +148,8 @@ def main():
     work = env["SIGNOFF_DIR"]
     path = os.path.join(work, "comparator_offset.sp")
     with open(path, "w") as handle:
-        handle.write(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+        cells = decks.write(os.path.join(work, "kit_cells.spice"), decks.kit_cells(["sky130_fd_sc_hd__inv_1"]))
+        handle.write(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], cells))
     session = Session(os.path.join(work, "ngspice.log"))
     session.load(path)
     comparator = Comparator(session, float(env["SIGNOFF_VDD"]))

@@ -12,9 +12,10 @@ SEQ_GATES = os.path.join(decks.ROOT, "build", "seq", "seq_routed.spice")
 # wake counter at ff, 1.98 V, 25 C, and a 5 ns one two toggles at ff, 110 C: a flop's output
 # jumped at the clock edge's first time point, before CLK had moved. Extra corners in the clock
 # wave 1, 2 and 4 ns after each rising edge fixed the first but not a miscount at ss, 25 C. The
-# decks now also take trtol 1, as the scan deck of `whole` does: each failing case then counts
-# right at 10 ns, as at a 1 ns maximum step, and the comparator's decisions stay on their side
-# (the `levels` bench saw them integrated wrongly at the default tolerances).
+# decks now also take trtol 1, as the scan deck of `whole` does. Scratch runs at a 10 ns maximum
+# step: ff, 25 C counted right at trtol 1 (and at a 1 ns step), ss, 25 C at trtol 1 and at reltol
+# 1e-4, both with the extra corners; ff, 110 C counted right at 10 ns with or without them. The
+# `levels` bench saw the comparator's decisions integrated wrongly at the default tolerances too.
 PRINT_STEP = 10e-9
 MAX_STEP = 10e-9
 TRTOL = 1

@@ -13,10 +13,11 @@ def bisect(decide, low, high, tolerance):
         raise SearchError(f"already true at {low}")
     if not decide(high):
         raise SearchError(f"still false at {high}")
-    return _close(decide, low, high, tolerance)
+    return narrow(decide, low, high, tolerance)
 
 
-def _close(decide, low, high, tolerance):
+def narrow(decide, low, high, tolerance):
+    """Bisection of a bracket where decide() is false at low and true at high, to within tolerance."""
     while high - low > tolerance:
         middle = 0.5 * (low + high)
         if decide(middle):
@@ -74,4 +75,4 @@ def confirm(decide, guess, low, high, tolerance):
             if decide(above):
                 break
             below, step = above, 2 * step
-    return _close(decide, below, above, tolerance)
+    return narrow(decide, below, above, tolerance)

@@ -8,7 +8,7 @@ import pytest
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import comparator_offset as bench  # noqa: E402
-from tcsrlib import corner, ngspice  # noqa: E402
+from tcsrlib import corner, decks, ngspice  # noqa: E402
 
 VDD = 1.8
 
@@ -90,9 +90,10 @@ def test_figure_names_read_back():
 
 def test_deck_clears_before_the_clock_edge():
     assert 0 < bench.CLEAR_END < bench.CLOCK_EDGE < bench.STOP
-    text = bench.deck("header.spice", "netlist.spice")
+    text = bench.deck("header.spice", "netlist.spice", "cells.spice")
     assert ".option reltol=1e-4" in text
     assert ".include header.spice" in text and ".include netlist.spice" in text
+    assert ".include cells.spice" in text and "XCLKB CLK_B 0 0 VDD VDD CLK sky130_fd_sc_hd__inv_1" in text
 
 
 def test_bench_outside_signoff_fails(monkeypatch):
@@ -128,16 +129,19 @@ def test_upward_and_downward_sweeps_turn_over_together(tmp_path, monkeypatch):
     header.write_text(open(os.path.join(ROOT, "tests", "cases", "comparator_mismatch_header.spice")).read()
                       .format(pdk=pdk))
     deck = tmp_path / "comparator.sp"
-    deck.write_text(bench.deck(str(header), os.path.join(ROOT, "cells", "comparator.spice")))
+    cells = tmp_path / "kit_cells.spice"
+    cells.write_text(decks.kit_cells(["sky130_fd_sc_hd__inv_1"]))
+    deck.write_text(bench.deck(str(header), os.path.join(ROOT, "cells", "comparator.spice"), str(cells)))
     (tmp_path / ".spiceinit").write_text(open(os.path.join(ROOT, "tests", "fixtures", "signoff.spiceinit")).read())
     monkeypatch.setenv(ngspice.STARTUP_FOLDER, str(tmp_path))
     code = SWEEPS.format(benches=os.path.join(ROOT, "benches"), deck=str(deck))
     text = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True).stdout
     lines = dict(line.split(" ", 1) for line in text.splitlines() if line.startswith(("up ", "down ")))
 
-    # seed 3 has about 0.95 mV at 1.25 V (2.3 mV with the 2/2.5 um pair fingers and the 2/0.5 um
-    # tail); both sweeps flip once, between the same two points
-    assert 0.6 < ngspice.figures(text)["offset_mv"] < 1.6
+    # seed 3 has about 0.58 mV at 1.25 V; the two clock inverters in the deck take their own draws,
+    # so the comparator's draw differs from the 0.95 mV it had with an ideal clock source (2.3 mV with
+    # the 2/2.5 um pair fingers and the 2/0.5 um tail); both sweeps flip once, between the same points
+    assert 0.35 < ngspice.figures(text)["offset_mv"] < 0.9
     assert lines["up"] == lines["down"]
     assert lines["up"] in {"0" * k + "1" * (11 - k) for k in range(4, 8)}
 
