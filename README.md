@@ -52,7 +52,10 @@ and SIGNOFF PASS in its own configuration. Every `tcsr` bench now simulates the 
 ladders, the three muxes and the comparator as extracted; the regulator, the test buffer and the
 pad cell are still schematics with wire loads. The drawn comparator first missed its own offset
 row at 1.25 V common mode, and a 0.5/0.6 um current-limiting tail with 3/2.5 um pair fingers
-brought it inside (design notes, Comparator offset). Against the same benches on schematics, every
+brought it inside on that run's draw of 30 samples. At review the offset bench's clock moved to
+kit inverters, whose devices shift the comparator's draw, and on that draw the row misses (5.47 mV
+at fast, `.ci/run` on 3ae9358): the comparator sits at about three sigma of its limit, and the row
+is listed in signoff/pending (design notes, Comparator offset). Against the same benches on schematics, every
 trip moves by 0.05 to 0.15 C (design notes, Trip path extracted). From `.ci/run` on a clean clone
 of 4ba0644 with an empty HOME:
 
@@ -227,7 +230,8 @@ pad cell are still schematics; the sequencer is placed and routed by the stock f
 | `comparator` | 2910 | `signoff/comparator.toml` | `offset` (within 4.5 mV at 0.85 and 1.25 V common mode, 30 mismatch samples) | `layout/comparator.png` |
 
 Areas are `signoff run` figures of each cell's own configuration in `.ci/run` on a clean clone
-of 4ba0644, where all seven ended in SIGNOFF PASS.
+of 4ba0644, where all seven ended in SIGNOFF PASS. On 3ae9358, with the offset bench clocked through
+kit inverters, `comparator` ends SIGNOFF OPEN on its offset row (listed) and the other six PASS.
 
 ## Planted faults
 
@@ -302,41 +306,45 @@ step needs a `reset`, which reloads the kit models (about 1.5 s a step against 0
 
 ## CI
 
-`.ci/run` on a clean clone of 8f032aa, with an empty HOME and nothing else running on the 8-core
-machine, passed in 1327 s of wall time and 128 core-minutes (user and system time of the whole
-run, 7659 s): SIGNOFF PASS for `comparator`, `ref_ladder`, `ref_mux`, `sensor`, `test_mux`,
-`trim_ladder` and `trim_mux`, and SIGNOFF OPEN for `tcsr` with 43 of 54 spec items met, every
-failure on the pending list, and 3 of 3 planted faults caught (113 s). The unit tests passed (339).
-The `tcsr` spec stage took 1032 s. Each bench's summed run-minutes (each run folder from its command
-file to its last written file, eight runs at once), and when its first run started and its last
-ended, in minutes from the start of the stage:
+`.ci/run` on a clean clone of 3ae9358, with an empty HOME and nothing else running on the 8-core
+machine, passed in 1271 s of wall time and 127 core-minutes (user and system time of the whole
+run, 7596 s): SIGNOFF PASS for `ref_ladder`, `ref_mux`, `sensor`, `test_mux`, `trim_ladder` and
+`trim_mux`; SIGNOFF OPEN for `comparator` (its offset row, listed) and for `tcsr` with 43 of 54
+spec items met, every failure on the pending list, and 3 of 3 planted faults caught. The unit tests
+passed (339). The `tcsr` spec stage took 970 s and gave the same figures as on 8f032aa. Each
+bench's summed run-minutes (each run folder from its command file to its last written file, eight
+runs at once), and when its first run started and its last ended, in minutes from the start of
+the stage:
 
 | Bench | Runs | Run-minutes | Longest run | First start | Last end |
 |---|---|---|---|---|---|
-| `standby` | 4 | 32.9 | 8.5 | 5.6 | 14.3 |
-| `trip` | 33 | 28.6 | 1.7 | 0.2 | 6.0 |
-| `power` | 2 | 15.8 | 8.5 | 5.5 | 17.1 |
+| `standby` | 4 | 31.5 | 8.3 | 5.7 | 14.1 |
+| `trip` | 33 | 29.0 | 1.7 | 0.3 | 6.2 |
+| `power` | 2 | 15.1 | 7.7 | 5.6 | 16.1 |
 | `slope` | 3 | 9.2 | 3.3 | 0.0 | 3.3 |
-| `whole` | 3 | 7.4 | 2.6 | 0.0 | 2.6 |
-| `model` | 3 | 7.3 | 2.7 | 6.3 | 9.1 |
-| `trip_supply` | 3 | 5.0 | 1.8 | 11.1 | 14.6 |
-| `crossing` | 1 | 2.3 | 2.3 | 10.9 | 13.2 |
-| `settle` | 3 | 1.8 | 0.6 | 9.1 | 10.6 |
+| `model` | 3 | 7.3 | 2.7 | 6.4 | 9.3 |
+| `whole` | 3 | 7.3 | 2.5 | 0.0 | 2.5 |
+| `trip_supply` | 3 | 4.6 | 1.7 | 11.2 | 14.7 |
+| `crossing` | 1 | 2.1 | 2.1 | 10.9 | 13.0 |
+| `settle` | 3 | 1.7 | 0.6 | 9.3 | 10.6 |
 | `seq_flow` | 1 | 1.3 | 1.3 | 8.7 | 10.0 |
-| `buf_loop` | 3 | 1.2 | 0.4 | 5.9 | 6.4 |
-| `levels` | 3 | 1.1 | 0.4 | 10.3 | 11.1 |
-| `wake` | 3 | 0.9 | 0.4 | 0.0 | 0.6 |
-| `process_window` | 1 | 0.6 | 0.6 | 13.2 | 13.8 |
+| `buf_loop` | 3 | 1.2 | 0.4 | 5.9 | 6.6 |
+| `wake` | 3 | 1.1 | 0.6 | 0.0 | 0.8 |
+| `levels` | 3 | 1.0 | 0.4 | 10.4 | 11.2 |
+| `process_window` | 1 | 0.5 | 0.5 | 13.0 | 13.5 |
 | `ldo_loop` | 3 | 0.1 | 0.0 | 5.8 | 5.9 |
 | `seq_tb` | 1 | 0.0 | 0.0 | 8.7 | 8.7 |
-| `atest` | 1 | 0.0 | 0.0 | 6.3 | 6.3 |
+| `atest` | 1 | 0.0 | 0.0 | 6.3 | 6.4 |
+
+On 8f032aa, the commit before, `.ci/run` on a clean clone passed in 1327 s and 128 core-minutes
+with SIGNOFF PASS for all seven drawn cells (`comparator` on the draw of its ideal-clock bench).
 
 The `power` bench now runs at fast as well (row `power_hot`), and the gate-level decks run at trtol
-1, which took 23 to 58% more time in scratch runs of one scan. The whole run still cost 11
+1, which took 23 to 58% more time in scratch runs of one scan. The run on 8f032aa still cost 11
 core-minutes less than on 4ba0644: `slope` now sweeps the typical corner at code 0000 only (15.4 to
 9.2 run-minutes), `standby` went from 34.9 to 32.9 with the leaner sequencer, and `trip`, unchanged,
-from 32.7 to 28.6 (the spread between runs). A two-core machine needs about 64 minutes (128 core-minutes over two cores), inside the two hours
-that 150 core-minutes allow.
+from 32.7 to 28.6 (the spread between runs). For 3ae9358 a two-core machine needs about 64
+minutes (127 core-minutes over two cores), inside the two hours that 150 core-minutes allow.
 
 Earlier, `.ci/run` on a clean clone of 4ba0644 (the trip path drawn) passed in 1332 s and 139
 core-minutes with the same verdicts and 42 of 53 `tcsr` items met; `trip` took 32.7 run-minutes,

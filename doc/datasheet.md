@@ -3,7 +3,7 @@
 The TCSR thermometer is a temperature-compensated self-refresh sensor for a low-power DRAM in
 SKY130, one 1.62 to 1.98 V supply. On each START pulse it compares an NMOS-resistor CTAT sensor
 with five ladder references, one at a time, and latches a thermometer code for the refresh trip
-points 10, 35, 85, 95 and 105 C, about 37 us after START. At 125 scans per second it draws 0.178 uW at 25 C and 0.40 uW at 110 C (typical and fast corners). A
+points 10, 35, 85, 95 and 105 C, about 37 us after START. At 125 scans per second it draws 0.178 uW at 25 C and 0.40 uW at 110 C (typical and fast corners; `power` in `.ci/run` on 8f032aa, whole circuit on transistors, trip path extracted). A
 single trim at 60 C sets the sensor offset through four fuse pins, and a test mode puts the
 sensor, the regulated ladder supply V_LTCSR or the selected trip reference on the ATEST pad.
 
@@ -113,6 +113,7 @@ capacitors high) and fast (ff, 1.98 V, 110 C, resistors and capacitors low).
 | Test buffer phase margin | 20 pF, 1 Mohm tester | 67.1 deg at the worst corner | 50 deg | schematic, `buf_loop`, 4ba0644 |
 | ATEST error 200 us after a TM change | fast, 110 C | -0.021 mV | ±2 mV | extracted test mux, `atest`, 4ba0644 |
 | Comparator offset, systematic | code 0000, 85 C trip | 0.60 to 0.94 mV | | extracted trip path, `model`, 4ba0644 |
+| Comparator offset, mismatch | comparator alone, 0.85 and 1.25 V common mode, worst of 30 samples, three corners | 5.47 mV (sigma 1.24 to 1.82 mV) | ±4.5 mV (row `offset`, ours; missed, listed) | extracted comparator, `comparator_offset`, 3ae9358 |
 | Model against transistors, VTEMP | 16 codes, 0 to 110 C | 0.70 to 1.03 mV | ±3 mV | model and extracted sensor, `model`, 4ba0644 |
 
 Average power at 125 scans per second at each corner's own temperature, whole circuit with the

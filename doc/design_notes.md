@@ -524,7 +524,7 @@ systematic offset; sample k of the extracted netlist is another draw than sample
 schematic, because Magic lists the devices in another order.
 
 Attempts, each `signoff sim signoff/comparator.toml comparator_offset --schematic --samples 30` at
-the three corners on a copy of e8f9d63 with the change, sigma at 1.25 V (mV):
+the three corners on a copy of df3d68d (e8f9d63 and a pending row) with the change, sigma at 1.25 V (mV):
 
 | Attempt | Typical | Slow | Fast | Worst of 90 (mV) | Note |
 |---|---|---|---|---|---|
@@ -544,6 +544,18 @@ pair's own (1.2 to 1.3 mV at 0.85 V). The tail of attempt 2, drawn, still read 4
 again. Drawn (f9afc17), `signoff run signoff/comparator.toml` gives a worst of -4.03 mV at fast,
 sample 8, no sample outside, with the sigma at 1.25 V 1.23 (typical), 1.16 (slow) and 1.33 mV (fast)
 and at 0.85 V 1.10, 1.04 and 1.18 mV: SIGNOFF PASS.
+
+At review the bench's ideal 0.1 ns clock edge was replaced by two kit inverters behind 1 kohm, since
+in the chip CLKC comes straight from a drive-1 register (3ae9358). Their devices take mismatch
+draws of their own, so the comparator's 30 draws changed: the extracted row then read 5.47 mV at
+fast, sample 17, with 2 of 90 samples outside, and sigmas of 1.66, 1.55 and 1.82 mV at 1.25 V and
+1.40, 1.24 and 1.53 mV at 0.85 V (typical, slow, fast). With the same draws the edge makes no
+difference: on schematics, with the inverters in the deck and CLK driven either by them or by the
+ideal source, typical and fast gave the same offsets (sigma 1.21 and 1.23 mV at 1.25 V). So the
+spread between the two extracted draws is sampling: the limit is about three sigma of the pair and
+latch as drawn, and the worst of 30 draws falls on either side of it. The row stays missed and
+listed, after the three attempts above; a further cut needs more pair area (30 to 40 um2 a side
+gives about 13% less sigma) or a pre-amplifier.
 
 An earlier design failure (Design failures, Comparator) had a 0.5/2 um tail move the 95 and 105 C
 trips by 1.7 and 2.1 C through kickback. With the 2 pF input capacitors, the 0.5/0.6 um tail and
@@ -735,8 +747,9 @@ the default truncation tolerance: at ff, 25 C a 10 ns maximum step missed one to
 counter (13 periods of wake and first slot), at ff, 110 C a 5 ns step missed two (14), and at ss,
 25 C a 10 ns step with extra clock corners missed two and read TEMP 00011 at 25 C. In the failing
 runs a flop's output jumped at the clock edge's first time point, before CLK had moved, and a
-1 ns maximum step counted right. Scratch copies of the three decks, run to 18 us (54 us at ss),
-counted right at trtol 1 and 10 ns, and at reltol 1e-4; the gate-level decks take trtol 1, as the
+1 ns maximum step counted right. Scratch copies of the decks at a 10 ns maximum step counted
+right at trtol 1 (ff, 25 C to 18 us; ss, 25 C to 54 us, with the extra clock corners) and at
+reltol 1e-4 (ss, 25 C; ff, 110 C to 18 us); the gate-level decks take trtol 1, as the
 `whole` scan deck already did, which took 23 to 58% more time in those scratch runs. The comparator's decisions
 need it as well: the `levels` bench saw the current-limited tail's decision integrated to the
 wrong side at the default tolerances (Design failures, Comparator).
@@ -907,6 +920,9 @@ Magic's DRC.
 - The drawn comparator missed its own offset row (5.19 mV against 4.5 mV at 1.25 V common mode):
   the 2/0.5 um tail switch left the pair too much overdrive there. A 0.5/0.6 um tail and 3/2.5 um
   pair fingers bring the worst to -4.03 mV (Drawn core, Comparator offset).
+- The drawn comparator's offset row, met on one draw of 30 (-4.03 mV), missed on the next
+  (5.47 mV) once the bench's clock came through kit inverters with draws of their own: the design
+  sits at about three sigma of the limit. Listed as missed (Drawn core, Comparator offset).
 - The offset bench first read a decision at 15 ns only. With the current-limited tail a decision
   near the turnover at ss could still be turning then (the StrongARM at the rails, the hold latch
   not yet), which read as a wrong decision; such a decision now gets the 100 ns transient, and only
@@ -971,6 +987,11 @@ Magic's DRC.
   scan counter skipped from trip 4 to trip 0 and DONE came early or never. `trtol=1` alone did not
   cure it on the gate netlist. `method=gear` with a piecewise-linear 0.5 ns clock edge did, and
   those benches use both.
+- The routed netlist without port buffers (8f032aa) miscounted the wake again at gear's default
+  trtol: 13 or 14 periods instead of 12 at ff and ss, and TEMP 00011 at ss, 25 C. The gate-level
+  decks now take trtol 1 on top of gear and the piecewise-linear edge (Sequencer leakage).
+- `make seq-routed` failed on that netlist: four TRIM bits reach TSEL and TSELB through wires, and
+  the netlist writer refused two ports on one net. It now joins them through a zero-volt source.
 - One gate-level scan took 4 min 20 s of CPU, over the 3 minutes allowed, so the `whole` bench runs
   the RTL through `d_cosim` with kit buffers on every pin (25 s a scan).
 - In the trim search, `alterparam` with `reset` reloaded the deck's `.temp`, so the 60 C
