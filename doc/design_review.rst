@@ -390,3 +390,10 @@ covered here; the rows on power across the range follow with the early-stop scan
        (design notes, Sequencer leakage). The gate-level decks run at trtol 1, since the new
        netlist miscounted at the default tolerance.
      - rows ``standby`` (stretch), ``flow_violations``, ``flow_hold``; ``seq_spice`` unit tests
+   * - R44
+     - Rest and idle figures come from the kit's cell netlists, without parasitics; with the
+       cells extracted the standby stretch row fails.
+     - minor
+     - Datasheet, README and design notes say so, and name the single-axis corners where the
+       trim rejects.
+     - documents

@@ -37,7 +37,7 @@ is not built yet. From `.ci/run` on a clean clone of 8f032aa with an empty HOME:
 | `power_hot` (ours) | `power` | 0.4025 uW at fast, 110 C (1.729 nJ a scan, 186.4 nW idle) | at most 0.5 uW | met |
 | `power` | `power` | 0.1780 uW at typical (1.296 nJ a scan, 16.0 nW idle) | at most 0.5 uW | met |
 | `power_goal` (stretch) | `power` | 0.1780 uW at typical | at most 0.25 uW | met |
-| `standby` (stretch) | `standby` | 92.7 nA at fast, 110 C (6.6 nA analog) | at most 100 nA | met |
+| `standby` (stretch) | `standby` | 92.7 nA at fast, 110 C with the kit's cell netlists (6.6 nA analog) | at most 100 nA | missed with the cells' parasitics |
 | `idle_static` | `standby` | 0.674 nA at fast, 25 C | at most 50 nA | met |
 | `flow_violations`, `flow_hold`, `flow_setup` | `seq_flow` | 0 violations, 0.242 ns hold and 796.3 ns setup slack | 0, at least 0 | met |
 
@@ -208,7 +208,8 @@ the real-number model with the extracted sensor at every code. The datasheet is 
 
 Stretch rows, printed by the same run and gating nothing: `trip_pretrim` 4.658 C at typical (-4.717
 to 7.354 C over the corners at code 0000, no limit), `trip_2c` -0.824 C at slow (within 2 C, met)
-and `standby` 92.7 nA at fast, 110 C (against 100 nA, met).
+and `standby` 92.7 nA at fast, 110 C with the kit's cell netlists (against 100 nA; missed with
+the cells' parasitics).
 
 Rows not met, and every part not built yet, are listed in `signoff/pending` with their reasons.
 

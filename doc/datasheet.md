@@ -107,7 +107,7 @@ capacitors high) and fast (ff, 1.98 V, 110 C, resistors and capacitors low).
 | Average power | 125 scans/s, typical | 0.178 uW | 0.5 uW | whole circuit with the sequencer's routed netlist on transistors, `power`, 8f032aa |
 | Average power, hot end | 125 scans/s, fast, 110 C | 0.402 uW | 0.5 uW (row `power_hot`, ours) | the same, `power`, 8f032aa |
 | Analog leakage, EN low | 25 C, three corners | 0.42 to 0.67 nA (whole IP 7.5 to 11.8 nA) | 50 nA | after a scan, routed sequencer, `standby`, 8f032aa |
-| Supply current, EN low, clock running | fast, 110 C | 92.7 nA (analog core 6.6 nA) | 100 nA (stretch, met) | after a scan, routed sequencer, `standby`, 8f032aa |
+| Supply current, EN low, clock running | fast, 110 C | 92.7 nA (analog core 6.6 nA) | 100 nA (stretch, missed with the cells' parasitics, see Supply current) | after a scan, routed sequencer, `standby`, 8f032aa |
 | Wake, V_LTCSR within 0.5% and VTEMP within 1 mV | three corners | 1.75 to 3.95 us | 30 us | schematic regulator, extracted sensor and ladders, `wake`, 4ba0644 |
 | Regulator phase margin | sensor and ladders as load | 79.3 deg at the worst corner | 50 deg | schematic regulator, `ldo_loop`, 4ba0644 |
 | Test buffer phase margin | 20 pF, 1 Mohm tester | 67.1 deg at the worst corner | 50 deg | schematic, `buf_loop`, 4ba0644 |
@@ -124,6 +124,10 @@ routed sequencer (8f032aa) on transistors; each scan reads the code band of its 
 | slow (ss, 1.62 V) | 0 C | below 10 C, 00000 | 1.015 nJ | 11.5 nW | 0.138 uW | `signoff sim signoff/tcsr.toml power --corner slow` on 8f032aa |
 | typical (tt, 1.8 V) | 25 C | 10 to 35 C, 00001 | 1.296 nJ | 16.0 nW | 0.178 uW | `power`, `.ci/run` on 8f032aa |
 | fast (ff, 1.98 V) | 110 C | above 105 C, 11111 | 1.729 nJ | 186.4 nW | 0.402 uW | `power`, `.ci/run` on 8f032aa |
+
+The idle column of this table and the whole-IP figure of the analog leakage row come from the
+kit's cell netlists, without the cells' parasitics, and are low for the same reason as the EN-low
+and idle rows under Supply current.
 
 Every scan still makes five decisions; the scan that stops when its code is known is not built
 yet. A scan draws 19.6 uA and test mode 27.2 uA at typical (see Supply current). The comparator
@@ -153,6 +157,10 @@ own, so the figures are the IP's alone. The bench fails unless the scan gives th
 its temperature, DONE rises after exactly the wake and slot cycles that rtl/seq.sv sets, counted
 from the edge that registers START, and the comparator is clocked on the last cycle of each slot.
 
+The sequencer's cells are simulated from the kit's cell netlists, which carry no junction areas or
+wiring capacitance, so the clock gate's switching at rest is understated and the EN-low and idle
+rows are low. With the cells' extracted parasitics the standby stretch row fails at fast, 110 C.
+
 | Mode | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|
 | EN low, CLK running | 8.71 | 7.08 | 71.4 | nA |
@@ -178,8 +186,9 @@ extracted) gives:
 
 The window after the scan reads 8.90, 7.19 and 92.4 nA. With its port buffers and 16x clock
 buffers the routed netlist before 8f032aa drew 154.2 nA at rest at fast, 110 C (working tree of
-2026-12-25), past the 100 nA of the standby stretch row; now the rest current at fast is 92.6 nA,
-the same as the `standby` bench's 92.7 nA (Characteristics).
+2026-12-25), past the 100 nA of the standby stretch row; now the rest current at fast
+with the kit's cell netlists is 92.6 nA, the same as the `standby` bench's 92.7 nA
+(Characteristics).
 
 ## Digital pins
 
@@ -393,7 +402,10 @@ are off by 13 to 21 C (`crossing` bench in `.ci/run` on a clean clone of 4ba0644
 | sf transistors, 1.62 V | 1000 | +20.6 C |
 | fs transistors, 1.62 V | 0111 | -13.2 C |
 
-These rows, and the two window rows, are open and listed in signoff/pending with their attempts.
+The search also ends on 1000 or 0111, so the part is rejected, at the kit's single-axis corners:
+typical transistors with high or low resistors, and ss or ff transistors with typical resistors.
+
+The crossing rows, and the two window rows, are open and listed in signoff/pending with their attempts.
 
 ## Area
 

@@ -695,12 +695,12 @@ mux and test mux extracted, working tree of 2026-12-25):
 | `standby`, fast | 25 C | 4 | 12, 6, 6, 6, 6 | 5, each in the last period of its slot | 00001 |
 | `standby`, fast | 110 C | 4 | 12, 6, 6, 6, 6 | 5, each in the last period of its slot | 11111 |
 
-With EN low after the scan the IP draws 155.7 nA at fast, 110 C, 6.4 nA of it in the analog core
-(`standby` in `.ci/run` on a clean clone of 192b87c). The synthesised netlist gave 92.7 nA before,
-with the bench's CLK buffer counted in. The routed netlist leaks more through its clock-tree and
-hold-buffer cells (the Liberty's leakage sum at ff, 100 C is 2.60 uW against 1.57 uW), so the
-stretch row `standby` is missed at fast, 110 C. It gates nothing and is listed in signoff/pending.
-At 25 C the whole IP draws 6.6 to 13.6 nA with EN low over the three corners.
+With EN low after the scan the IP with the routed netlist of 192b87c drew 155.7 nA at fast, 110 C,
+6.4 nA of it in the analog core (`standby` in `.ci/run` on a clean clone of 192b87c). The
+synthesised netlist gave 92.7 nA before, with the bench's CLK buffer counted in. The routed netlist
+leaked more through its clock-tree and hold-buffer cells (the Liberty's leakage sum at ff, 100 C is
+2.60 uW against 1.57 uW); Sequencer leakage below takes those cells out. At 25 C the whole IP drew
+6.6 to 13.6 nA with EN low over the three corners.
 
 ### Sequencer leakage
 
@@ -735,7 +735,9 @@ with the analog core in its EN-low state and CLK running (`standby` at fast, 110
 | before (`.ci/run` on a clean clone of 4ba0644) | 155.9 nA | 6.6 nA | 149.3 nA |
 | after (`.ci/run` on a clean clone of 8f032aa) | 92.7 nA | 6.6 nA | 86.1 nA |
 
-The stretch row `standby` (100 nA at fast, 110 C) is met. `seq_flow` on 8f032aa finds no violation,
+With the kit's cell netlists, which carry no junction areas or wiring capacitance, the whole IP
+draws 92.7 nA at fast, 110 C, under the 100 nA of the stretch row `standby`; with the cells'
+parasitics the clock gate moves more charge at rest and the row fails. `seq_flow` on 8f032aa finds no violation,
 796.3 ns of setup slack and 0.242 ns of hold slack at the 5% derate (`signoff sim
 signoff/tcsr.toml seq_flow`); the EN pin now loads the clears of all 24 flops directly (100 fF at
 slow) and each TRIM pin 25 fF. The power at fast, 110 C fell from 0.5288 uW (923501e) to 0.4025 uW
@@ -1044,8 +1046,8 @@ Magic's DRC.
   from before each step, and the wake is timed from the first step that sees AEN.
 
 ### Standby
-- See the comparator above: the stretch row `standby` is met at 92.7 nA (fast, 110 C, EN low,
-  schematic), and its entry left signoff/pending.
+- See the comparator above. The stretch row `standby` reads under 100 nA with the kit's cell
+  netlists and fails with the cells' parasitics (Sequencer leakage).
 
 ### Model and logic benches
 - The first model read its parameter names with a `case` on a string, which Icarus compares by
