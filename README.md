@@ -307,37 +307,41 @@ step needs a `reset`, which reloads the kit models (about 1.5 s a step against 0
 
 ## CI
 
-`.ci/run` on a clean clone of 3ae9358, with an empty HOME and nothing else running on the 8-core
-machine, passed in 1271 s of wall time and 127 core-minutes (user and system time of the whole
-run, 7596 s): SIGNOFF PASS for `ref_ladder`, `ref_mux`, `sensor`, `test_mux`, `trim_ladder` and
+`.ci/run` on a clean clone of bac258b, with an empty HOME and nothing else running on the 8-core
+machine, passed in 1059 s of wall time and 110 core-minutes (user and system time of the whole
+run, 6607 s): SIGNOFF PASS for `ref_ladder`, `ref_mux`, `sensor`, `test_mux`, `trim_ladder` and
 `trim_mux`; SIGNOFF OPEN for `comparator` (its offset row, listed) and for `tcsr` with 43 of 54
 spec items met, every failure on the pending list, and 3 of 3 planted faults caught. The unit tests
-passed (339). The `tcsr` spec stage took 970 s and gave the same figures as on 8f032aa. Each
-bench's summed run-minutes (each run folder from its command file to its last written file, eight
-runs at once), and when its first run started and its last ended, in minutes from the start of
-the stage:
+passed (339). The `tcsr` spec stage took 820 s and gave the same figures as on 3ae9358, since
+bac258b changes only documents and the about text of the locked limits. Each bench's summed
+run-minutes (each run folder from its command file to its last written file, eight runs at once),
+and when its first run started and its last ended, in minutes from the start of the stage:
 
 | Bench | Runs | Run-minutes | Longest run | First start | Last end |
 |---|---|---|---|---|---|
-| `standby` | 4 | 31.5 | 8.3 | 5.7 | 14.1 |
-| `trip` | 33 | 29.0 | 1.7 | 0.3 | 6.2 |
-| `power` | 2 | 15.1 | 7.7 | 5.6 | 16.1 |
-| `slope` | 3 | 9.2 | 3.3 | 0.0 | 3.3 |
-| `model` | 3 | 7.3 | 2.7 | 6.4 | 9.3 |
-| `whole` | 3 | 7.3 | 2.5 | 0.0 | 2.5 |
-| `trip_supply` | 3 | 4.6 | 1.7 | 11.2 | 14.7 |
-| `crossing` | 1 | 2.1 | 2.1 | 10.9 | 13.0 |
-| `settle` | 3 | 1.7 | 0.6 | 9.3 | 10.6 |
-| `seq_flow` | 1 | 1.3 | 1.3 | 8.7 | 10.0 |
-| `buf_loop` | 3 | 1.2 | 0.4 | 5.9 | 6.6 |
-| `wake` | 3 | 1.1 | 0.6 | 0.0 | 0.8 |
-| `levels` | 3 | 1.0 | 0.4 | 10.4 | 11.2 |
-| `process_window` | 1 | 0.5 | 0.5 | 13.0 | 13.5 |
-| `ldo_loop` | 3 | 0.1 | 0.0 | 5.8 | 5.9 |
-| `seq_tb` | 1 | 0.0 | 0.0 | 8.7 | 8.7 |
-| `atest` | 1 | 0.0 | 0.0 | 6.3 | 6.4 |
+| `trip` | 33 | 28.0 | 1.8 | 0.2 | 5.8 |
+| `standby` | 4 | 26.6 | 6.8 | 5.5 | 12.6 |
+| `power` | 2 | 12.2 | 6.5 | 5.4 | 13.6 |
+| `slope` | 3 | 8.8 | 3.1 | 0.0 | 3.1 |
+| `whole` | 3 | 7.6 | 2.6 | 0.0 | 2.6 |
+| `model` | 3 | 5.6 | 2.0 | 6.1 | 8.1 |
+| `trip_supply` | 3 | 3.4 | 1.4 | 9.7 | 12.6 |
+| `crossing` | 1 | 1.7 | 1.7 | 9.5 | 11.2 |
+| `settle` | 3 | 1.4 | 0.5 | 8.1 | 9.4 |
+| `seq_flow` | 1 | 1.1 | 1.1 | 7.9 | 8.9 |
+| `wake` | 3 | 0.9 | 0.5 | 0.0 | 0.7 |
+| `buf_loop` | 3 | 0.8 | 0.3 | 5.8 | 6.1 |
+| `levels` | 3 | 0.7 | 0.3 | 9.0 | 9.7 |
+| `process_window` | 1 | 0.4 | 0.4 | 11.8 | 12.1 |
+| `ldo_loop` | 3 | 0.0 | 0.0 | 5.8 | 5.8 |
+| `seq_tb` | 1 | 0.0 | 0.0 | 7.9 | 7.9 |
+| `atest` | 1 | 0.0 | 0.0 | 6.1 | 6.1 |
 
-On 8f032aa, the commit before, `.ci/run` on a clean clone passed in 1327 s and 128 core-minutes
+On 3ae9358 the same benches passed in 1271 s and 127 core-minutes, with the same verdicts. For
+bac258b a two-core machine needs about 55 minutes (110 core-minutes over two cores), inside the two
+hours that 150 core-minutes allow.
+
+On 8f032aa `.ci/run` on a clean clone passed in 1327 s and 128 core-minutes
 with SIGNOFF PASS for all seven drawn cells (`comparator` on the draw of its ideal-clock bench).
 
 The `power` bench now runs at fast as well (row `power_hot`), and the gate-level decks run at trtol
