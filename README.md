@@ -312,10 +312,12 @@ machine, passed in 1059 s of wall time and 110 core-minutes (user and system tim
 run, 6607 s): SIGNOFF PASS for `ref_ladder`, `ref_mux`, `sensor`, `test_mux`, `trim_ladder` and
 `trim_mux`; SIGNOFF OPEN for `comparator` (its offset row, listed) and for `tcsr` with 43 of 54
 spec items met, every failure on the pending list, and 3 of 3 planted faults caught. The unit tests
-passed (339). The `tcsr` spec stage took 820 s and gave the same figures as on 3ae9358, since
-bac258b changes only documents and the about text of the locked limits. Each bench's summed
-run-minutes (each run folder from its command file to its last written file, eight runs at once),
-and when its first run started and its last ended, in minutes from the start of the stage:
+passed (339). The `tcsr` spec stage took 820 s, and every figure of the first table under Results
+came out as there, as did the trip, mismatch, supply, settle and window figures of the table on
+4ba0644 (other figures not compared); bac258b changes only documents and the about text of the
+locked limits. Each bench's summed run-minutes (each run folder from its command file to its last
+written file, eight runs at once), and when its first run started and its last ended, in minutes
+from the start of the stage:
 
 | Bench | Runs | Run-minutes | Longest run | First start | Last end |
 |---|---|---|---|---|---|

@@ -737,7 +737,8 @@ with the analog core in its EN-low state and CLK running (`standby` at fast, 110
 
 With the kit's cell netlists, which carry no junction areas or wiring capacitance, the whole IP
 draws 92.7 nA at fast, 110 C, under the 100 nA of the stretch row `standby`; with the cells'
-parasitics the clock gate moves more charge at rest and the row fails. `seq_flow` on 8f032aa finds no violation,
+parasitics the clock gate moves more charge at rest and the row fails. No bench of this project
+simulates the sequencer's cells with their parasitics. `seq_flow` on 8f032aa finds no violation,
 796.3 ns of setup slack and 0.242 ns of hold slack at the 5% derate (`signoff sim
 signoff/tcsr.toml seq_flow`); the EN pin now loads the clears of all 24 flops directly (100 fF at
 slow) and each TRIM pin 25 fF. The power at fast, 110 C fell from 0.5288 uW (923501e) to 0.4025 uW
@@ -1047,7 +1048,10 @@ Magic's DRC.
 
 ### Standby
 - See the comparator above. The stretch row `standby` reads under 100 nA with the kit's cell
-  netlists and fails with the cells' parasitics (Sequencer leakage).
+  netlists and fails with the cells' parasitics (Sequencer leakage). Cause: at rest the clock gate
+  (dlclkp_1) is the only cell that switches, and the kit's cell netlists leave out the junction and
+  wiring capacitance of its internal clock nodes, so the benches understate its charge a cycle.
+  Not mended: the row gates nothing, and the documents say that it fails.
 
 ### Model and logic benches
 - The first model read its parameter names with a `case` on a string, which Icarus compares by
